@@ -1,0 +1,33 @@
+CONFIG ?= signoff/crest_pipe.toml
+CORNER ?= tt
+BENCH ?= settle
+
+.PHONY: help ramp ron sim test unit signoff pending clean
+
+help: ## list the targets
+	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
+
+ramp: ## whole transistor converter through the 128-step ramp at CORNER
+	signoff sim long/ramp.toml adc_ramp --corner $(CORNER)
+
+ron: ## on-resistance and stress of every switch type (a recorded run, corners set in the deck)
+	mkdir -p build/ron && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/ron/
+	cd build/ron && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/switch_ron.sp | tee switch_ron.log
+
+sim: ## one bench (BENCH) at one corner (CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: unit signoff pending ## everything that CI runs
+
+unit: ## tests of the measurement code
+	python3 -m pytest -q tests
+
+signoff: ## every bench at every corner against the specification
+	signoff run $(CONFIG)
+
+pending: ## rows, cells and faults not met or not built yet
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean: ## remove simulation output
+	rm -rf build

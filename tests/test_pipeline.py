@@ -1,0 +1,206 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import pipeline  # noqa: E402
+
+LEVELS = np.array([1, 4, 8, 12, 15, -1, -4, -8, -12, -15]) / 16
+
+
+def residue(vin, vdac, gamma1, gamma3, epsilon):
+    """Equation (1) of "A Calibration Technique for Pipelined ADCs Using Self-Measurement and Histogram-Based Test Methods",
+    section II, in units of Vref."""
+    vr = (2 + epsilon) * vin - (1 + epsilon) * vdac
+    return gamma1 * vr + gamma3 * vr**3
+
+
+def convert(vin, stages, rng=None):
+    """A behavioural pipeline: seven 1.5-bit stages and a 2-bit flash."""
+    codes = np.zeros((vin.size, len(stages)), dtype=int)
+    value = vin.copy()
+    for index, (gamma1, gamma3, epsilon) in enumerate(stages):
+        code = (value > 0.25).astype(int) + (value > -0.25).astype(int) - 1
+        codes[:, index] = code
+        value = residue(value, code, gamma1, gamma3, epsilon)
+    flash = np.column_stack([value > -0.5, value > 0, value > 0.5]).astype(int)
+    return codes, flash
+
+
+def coefficients(stages):
+    return [{"g": g1 * (2 + e), "alpha1": g1 * (1 + e), "alpha3": -g3 / g1**3}
+            for g1, g3, e in stages]
+
+
+# FIT
+
+def test_fit_recovers_linear_stage_exactly():
+    gamma1, epsilon = 0.947, 0.121
+    dac = residue(0 * LEVELS, LEVELS, gamma1, 0, epsilon)
+    both = residue(LEVELS, LEVELS, gamma1, 0, epsilon)
+    fit = pipeline.fit_stage(LEVELS, dac, both, cubic=False)
+    assert fit["alpha1"] == pytest.approx(gamma1 * (1 + epsilon), abs=1e-12)
+    assert fit["g"] == pytest.approx(gamma1 * (2 + epsilon), abs=1e-12)
+    assert fit["alpha3"] == 0
+
+
+def test_fit_separates_offsets_of_both_steps():
+    gamma1, epsilon = 0.95, 0.1
+    dac = residue(0 * LEVELS, LEVELS, gamma1, 0, epsilon) + 0.0125
+    both = residue(LEVELS, LEVELS, gamma1, 0, epsilon) + 0.0125
+    fit = pipeline.fit_stage(LEVELS, dac, both, cubic=False)
+    assert fit["g"] == pytest.approx(gamma1 * (2 + epsilon), abs=1e-12)
+    assert fit["c1"] == pytest.approx(-0.0125, abs=1e-12)
+    # equation (9) carries the offset with the opposite sign to equation (6)
+    assert fit["c2"] == pytest.approx(0.0125, abs=1e-12)
+
+
+def test_fit_cubic_stage():
+    gamma1, gamma3, epsilon = 0.96, -0.02, 0.12
+    dac = residue(0 * LEVELS, LEVELS, gamma1, gamma3, epsilon)
+    both = residue(LEVELS, LEVELS, gamma1, gamma3, epsilon)
+    fit = pipeline.fit_stage(LEVELS, dac, both, cubic=True)
+    assert fit["alpha1"] == pytest.approx(gamma1 * (1 + epsilon), rel=2e-3)
+    assert fit["g"] == pytest.approx(gamma1 * (2 + epsilon), rel=2e-3)
+    assert fit["alpha3"] == pytest.approx(-gamma3 / gamma1**3, rel=0.1)
+    assert fit["alpha3"] > 0
+
+
+def test_fit_catches_swapped_residue_sign():
+    gamma1, epsilon = 0.95, 0.12
+    dac = residue(0 * LEVELS, LEVELS, gamma1, 0, epsilon)
+    both = residue(LEVELS, LEVELS, gamma1, 0, epsilon)
+    fit = pipeline.fit_stage(LEVELS, -dac, both, cubic=False)
+    assert fit["alpha1"] == pytest.approx(-gamma1 * (1 + epsilon))
+
+
+@pytest.mark.parametrize("levels", [LEVELS[:5], np.array([0.5, 0.5, -0.5, -0.5])])
+def test_fit_refuses_too_few_or_one_signed_levels(levels):
+    with pytest.raises(pipeline.InputError):
+        pipeline.fit_stage(levels, -levels, levels, cubic=True)
+
+
+def test_fit_refuses_nan_and_short_input():
+    dac = -LEVELS.copy()
+    dac[3] = np.nan
+    with pytest.raises(pipeline.InputError):
+        pipeline.fit_stage(LEVELS, dac, LEVELS, cubic=False)
+    with pytest.raises(pipeline.InputError):
+        pipeline.fit_stage(LEVELS, -LEVELS[:-1], LEVELS, cubic=False)
+
+
+# CORRECTION
+
+STAGES = [(0.953, -0.01, 0.12), (0.95, -0.02, 0.11), (0.948, 0, 0.118), (0.951, 0, 0.125),
+          (0.949, 0, 0.12), (0.952, 0, 0.121), (0.95, 0, 0.119)]
+
+
+def test_correction_of_a_known_pipeline_is_within_a_lsb():
+    vin = np.linspace(-0.9, 0.9, 401)
+    codes, flash = convert(vin, STAGES)
+    value = pipeline.correct(codes, pipeline.flash_residue(flash), coefficients(STAGES))
+    error = pipeline.error_lsb(pipeline.dout(value), vin * 0.4, 0.4)
+    assert np.max(np.abs(error)) < 1.0
+
+
+def test_correction_with_half_g_is_far_off():
+    vin = np.linspace(-0.9, 0.9, 101)
+    codes, flash = convert(vin, STAGES)
+    wrong = coefficients(STAGES)
+    wrong[0]["g"] /= 2
+    value = pipeline.correct(codes, pipeline.flash_residue(flash), wrong)
+    error = pipeline.error_lsb(pipeline.dout(value), vin * 0.4, 0.4)
+    assert np.max(np.abs(error)) > 50
+
+
+def test_uncorrected_low_gain_pipeline_misses():
+    vin = np.linspace(-0.9, 0.9, 101)
+    codes, flash = convert(vin, STAGES)
+    ideal = [{"g": 2.0, "alpha1": 1.0, "alpha3": 0.0}] * 7
+    value = pipeline.correct(codes, pipeline.flash_residue(flash), ideal)
+    error = pipeline.error_lsb(pipeline.dout(value), vin * 0.4, 0.4)
+    assert np.max(np.abs(error)) > 3
+
+
+def test_stage_code_signs():
+    assert list(pipeline.stage_code([1, 0, 0], [1, 1, 0])) == [1, 0, -1]
+    with pytest.raises(pipeline.InputError):
+        pipeline.stage_code([2], [1])
+
+
+def test_flash_residue_mid_bins():
+    bits = [[0, 0, 0], [1, 0, 0], [1, 1, 0], [1, 1, 1]]
+    assert list(pipeline.flash_residue(bits)) == [-0.75, -0.25, 0.25, 0.75]
+    with pytest.raises(pipeline.InputError):
+        pipeline.flash_residue([[1, 0]])
+
+
+def test_correction_refuses_missing_coefficient():
+    with pytest.raises(pipeline.InputError):
+        pipeline.correct(np.zeros((2, 1)), [0, 0], [{"g": 2.0, "alpha1": 1.0}])
+
+
+# OUTPUT WORD AND ERROR
+
+def test_dout_scale_and_saturation():
+    assert list(pipeline.dout([0, 1 / 1024, -0.5, 1.2, -1.2])) == [0, 1, -512, 1023, -1024]
+
+
+def test_error_is_in_nine_bit_lsb():
+    # one 9-bit LSB is Vref/256, four output words
+    assert pipeline.error_lsb([4], [0.0], 0.4)[0] == pytest.approx(1.0)
+    assert pipeline.error_lsb([0], [0.4 / 256], 0.4)[0] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("values", [[2.0, -3.0], [-3.0, 2.0]])
+def test_worst_keeps_sign_in_either_order(values):
+    assert pipeline.worst(values) == -3.0
+
+
+def test_worst_of_unequal_positive_values():
+    assert pipeline.worst([1.0, 2.5]) == 2.5
+    assert pipeline.worst([2.5, 1.0]) == 2.5
+
+
+# WAVEFORMS
+
+def test_crossings_falling_and_rising_edges():
+    time = np.arange(0, 10.0, 0.5)
+    clock = np.where((time % 4) < 2, 1.0, 0.0)
+    falls = pipeline.crossings(time, clock, 0.5, falling=True)
+    rises = pipeline.crossings(time, clock, 0.5, falling=False)
+    assert np.allclose(falls, [1.75, 5.75])
+    assert np.allclose(rises, [3.75, 7.75])
+
+
+def test_sample_refuses_instants_outside_record():
+    with pytest.raises(pipeline.InputError):
+        pipeline.sample([0, 1, 2], [0, 1, 2], [2.5])
+    assert pipeline.sample([0, 1, 2], [0, 10, 20], [0.5])[0] == pytest.approx(5)
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    table = pipeline.read_table(path, ["time", "v(a)"])
+    assert list(table["v(a)"]) == [1, 3]
+
+
+@pytest.mark.parametrize("text", ["time v(a)\n0 1\n1 x\n", "time v(a)\n0 1 2\n", "time v(a)\n",
+                                  "time v(a)\n0 nan\n"])
+def test_read_table_refuses_garbled(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(pipeline.InputError):
+        pipeline.read_table(path, ["time", "v(a)"])
+
+
+def test_read_table_refuses_missing_file_and_column(tmp_path):
+    with pytest.raises(pipeline.InputError):
+        pipeline.read_table(tmp_path / "absent.txt", ["time"])
+    path = tmp_path / "table.txt"
+    path.write_text("time v(a)\n0 1\n")
+    with pytest.raises(pipeline.InputError):
+        pipeline.read_table(path, ["time", "v(b)"])

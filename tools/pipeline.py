@@ -1,0 +1,176 @@
+import math
+
+import numpy as np
+
+STAGES = 7
+DOUT_BITS = 11          # 9-bit converter plus two bits below its LSB
+LSB_PER_VREF = 256      # full scale is 2 Vref over 512 codes
+
+
+class InputError(ValueError):
+    pass
+
+
+def _array(name, values, length=None):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise InputError(f"{name}: expected a non-empty list of numbers")
+    if not np.all(np.isfinite(array)):
+        raise InputError(f"{name}: holds a value that is not a finite number")
+    if length is not None and array.size != length:
+        raise InputError(f"{name}: {array.size} values where {length} were expected")
+    return array
+
+
+# DECISIONS
+
+def stage_code(high, low):
+    """Thermometer pair of a 1.5-bit stage to D in {-1, 0, +1}."""
+    high = np.asarray(high, dtype=int)
+    low = np.asarray(low, dtype=int)
+    if not (np.isin(high, (0, 1)).all() and np.isin(low, (0, 1)).all()):
+        raise InputError("stage decisions must be 0 or 1")
+    return high + low - 1
+
+
+def flash_residue(bits):
+    """Three flash decisions (thresholds -Vref/2, 0, +Vref/2) to the mid-bin
+    value of the last residue, in units of Vref."""
+    bits = np.asarray(bits, dtype=int)
+    if bits.ndim != 2 or bits.shape[1] != 3 or not np.isin(bits, (0, 1)).all():
+        raise InputError("flash decisions must be rows of three bits")
+    return (bits.sum(axis=1) - 1.5) * 0.5
+
+
+# CORRECTION
+
+def correct(codes, last_residue, coefficients):
+    """Equation (4) of "A Calibration Technique for Pipelined ADCs Using Self-Measurement and Histogram-Based Test Methods",
+    section II, applied from the last stage to the first:
+    D_in = (D_res + alpha3 D_res^3 + alpha1 D) / g."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 2 or codes.shape[1] != len(coefficients):
+        raise InputError("one column of stage codes per coefficient set")
+    value = _array("last residue", last_residue, codes.shape[0])
+    for stage in reversed(range(len(coefficients))):
+        c = coefficients[stage]
+        for key in ("g", "alpha1", "alpha3"):
+            if key not in c or not math.isfinite(c[key]):
+                raise InputError(f"stage {stage + 1}: coefficient {key} missing")
+        if c["g"] <= 0:
+            raise InputError(f"stage {stage + 1}: g must be positive")
+        value = (value + c["alpha3"] * value**3 + c["alpha1"] * codes[:, stage]) / c["g"]
+    return value
+
+
+def dout(value):
+    """Saturating two's-complement output word, LSB = Vref / 1024."""
+    value = _array("converter value", value)
+    full = 2 ** (DOUT_BITS - 1)
+    return np.clip(np.round(value * full), -full, full - 1).astype(int)
+
+
+def error_lsb(words, vin, vref):
+    """Each output word against the ideal code of its input, in 9-bit LSB."""
+    words = _array("output words", words)
+    vin = _array("input", vin, words.size)
+    if not (math.isfinite(vref) and vref > 0):
+        raise InputError("reference must be a positive number")
+    scale = 2 ** (DOUT_BITS - 1) // LSB_PER_VREF
+    return words / scale - vin / vref * LSB_PER_VREF
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = _array("values", values)
+    return float(values[np.argmax(np.abs(values))])
+
+
+# SELF-MEASUREMENT FIT
+
+def fit_stage(level, residue_dac, residue_both, cubic):
+    """Least-squares form of the two LMS loops of the modified self-measurement,
+    equations (6) and (9) of "A Calibration Technique for Pipelined ADCs Using Self-Measurement and Histogram-Based Test Methods",
+    section III-B, each with its own offset:
+        D_res + alpha3 D_res^3 + alpha1 D_cal + c1 = 0   (zero input, level on the sub-DAC)
+        (g - alpha1) D_cal - D_res - alpha3 D_res^3 + c2 = 0   (level on both paths)
+    All values are in units of Vref."""
+    level = _array("levels", level)
+    residue_dac = _array("residues with the level on the sub-DAC", residue_dac, level.size)
+    residue_both = _array("residues with the level on both paths", residue_both, level.size)
+    distinct = np.unique(np.round(level, 6))
+    needed = 4 if cubic else 3
+    if distinct.size < needed or not (level.min() < 0 < level.max()):
+        raise InputError(f"need {needed} distinct levels of both signs")
+
+    ones = np.ones_like(level)
+    if cubic:
+        matrix = np.column_stack([level, residue_dac**3, ones])
+    else:
+        matrix = np.column_stack([level, ones])
+    solution = np.linalg.lstsq(matrix, -residue_dac, rcond=None)[0]
+    alpha1 = solution[0]
+    alpha3 = solution[1] if cubic else 0.0
+    c1 = solution[-1]
+
+    target = residue_both + alpha3 * residue_both**3
+    slope, c2 = np.linalg.lstsq(np.column_stack([level, ones]), target, rcond=None)[0]
+    return {"g": float(slope + alpha1), "alpha1": float(alpha1), "alpha3": float(alpha3),
+            "c1": float(c1), "c2": float(c2)}
+
+
+# WAVEFORMS
+
+def crossings(time, value, threshold, falling):
+    """Times where value crosses threshold in one direction, interpolated."""
+    time = _array("time", time)
+    value = _array("waveform", value, time.size)
+    above = value > threshold
+    if falling:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, value, instants):
+    """Waveform values at the given instants; an instant outside the record fails."""
+    time = _array("time", time)
+    value = _array("waveform", value, time.size)
+    instants = _array("instants", instants)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise InputError("an instant lies outside the simulated record")
+    return np.interp(instants, time, value)
+
+
+def read_table(path, names):
+    """Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+    Returns a dict of columns; every name asked for must be there."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = []
+            for number, line in enumerate(handle, start=2):
+                fields = line.split()
+                if not fields:
+                    continue
+                if len(fields) != len(header):
+                    raise InputError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+                try:
+                    rows.append([float(field) for field in fields])
+                except ValueError:
+                    raise InputError(f"{path}:{number}: not a number") from None
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    if not rows:
+        raise InputError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise InputError(f"{path}: holds a value that is not a finite number")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise InputError(f"{path}: no column {', '.join(missing)}")
+    return {name: columns[name.lower()] for name in names}

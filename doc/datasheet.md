@@ -1,0 +1,53 @@
+# CREST-PIPE datasheet
+
+CREST-PIPE is a 9-bit, 40 MS/s pipelined ADC hard macro on IHP SG13G2. The input is sampled directly by
+stage 1 (no sample-and-hold), seven 1.5-bit stages resolve it against thresholds at plus and minus Vref/4,
+and a 2-bit flash takes the last residue. Each stage is a flip-around MDAC with bottom-plate sampling on
+cap_cmim, a single-stage low-gain residue amplifier with switched-capacitor CMFB, two StrongARM
+comparators and the decode that drives its sub-DAC. The amplifiers' gain error, the capacitor ratio and the
+cubic term of stages 1 and 2 are corrected digitally with coefficients measured by modified
+self-measurement. This first cut is transistor-level schematic throughout; nothing is drawn yet.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | amplifiers, comparators, switches |
+| VDDD | supply | equal to VDD | clock generator, decode and calibration logic |
+| VSS | ground | 0 V | one substrate ground |
+| VINP, VINN | input | VCM plus or minus 0.2 V | differential input, 0.8 Vpp full scale |
+| VREFP, VREFN, VCM | input | 0.8, 0.4, 0.6 V | references, each decoupled on chip by 20 pF |
+| IBIAS | input | 20 uA into the pin | bias current |
+| CLK | input | 40 MHz, 50% duty | conversion clock |
+| CAL_EN | input | VDDD logic | calibration mode; the ladder's switch array and the stage multiplexers act only while it is high |
+| CAL_STAGE[2:0] | input | VDDD logic | stage under calibration, 1 to 7 |
+| CAL_PATH[1:0] | input | VDDD logic | 0: level into stage k+1 (the flash after stage 7); 1: zero input, level on the sub-DAC; 2: level on both paths; 3: none |
+| CAL_LEVEL[3:0] | input | VDDD logic | [2:0] selects k = 1, 4, 8, 12, 15 (codes 0 to 4), [3] the negative sign |
+| CAL_SHIFT[2:0] | input | VDDD logic | flash threshold shift j from -4 to 3, two's complement, in steps of Vref/16 |
+| D1H, D1L to D7H, D7L | output | VDDD logic | each stage's decisions, thermometer: D = DH + DL - 1 |
+| F2, F1, F0 | output | VDDD logic | flash decisions at +Vref/2, 0 and -Vref/2 |
+
+CAL_EN, CAL_LEVEL and CAL_SHIFT are registered in the ladder at the start of the sampling phase of the
+stage that takes the level, so a level holds through that stage's sampling and amplification. Stage k's
+decisions are valid from half a period after its sampling instant for one half period; the flash's from
+the end of stage 7's amplification until its next decision.
+
+## Output word
+
+The corrected value of equation (4) of Moosazadeh and Yavari, "A Calibration Technique for Pipelined ADCs Using Self-Measurement and Histogram-Based Test Methods" (section II), is rounded to an 11-bit
+two's-complement word with two bits below the 9-bit LSB (LSB/4 = Vref/1024), saturating at the ends.
+`tools/pipeline.py` holds the correction and the word.
+
+RESULTS
+
+## Blocks
+
+| block | file | transistors |
+|---|---|---|
+| stage (any scale) | `spice/stage.spice` with `mdac`, `ota`, `cmp`, `decode`, `bootsw` | 318 |
+| flash | `spice/flash2.spice` | 136 |
+| ladder | `spice/ladder.spice` | 504 |
+| clock generator | `spice/clkgen.spice` | 76 |
+| bias and shared CMFB gates | `spice/bias.spice` | 48 |
+| calibration decoder | `spice/calctl.spice` | 290 |
+| whole converter | `spice/crest_adc.spice` | 3,292 |
