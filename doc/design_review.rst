@@ -43,8 +43,9 @@ First review
      - The ladder stays on and only its switch array is gated; the threshold taps are decoupled; stage
        k+1's decision is forced in step 1; an undecided comparator is covered by the redundancy.
      - ``ladder_check`` (own row ``threshold_taps``, 1 mV) reads the taps through calibration and after
-       CAL_EN falls, and ``adc_ramp`` drops CAL_EN before its ramp and prints the same figure. The row is
-       not met (see ``signoff/pending``). The forced decision of step 1 is not built yet.
+       CAL_EN falls; the row is not met (see ``signoff/pending``). ``adc_ramp`` drops CAL_EN before its
+       ramp and converts right from its first sample, but its own tap figure falls among start-up
+       transients and is not used. The forced decision of step 1 is not built yet.
    * - R4
      - high
      - Step 3 reused step 2's offset, whose sign is opposite there, so g absorbed twice the residue
