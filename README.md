@@ -81,7 +81,7 @@ rather than in the fit; it is not found yet (`doc/notes/ramp-miss.md`, plot `doc
 | ladder_check | about 60 s | |
 | adc_ramp (outside CI) | about 4.4 CPU-hours at tt: 3,048 s for the three fits, 12,912 s for the eight chunks, about 65 minutes of wall time on the shared machine | three stage fits and eight 16-conversion chunks, run in parallel |
 
-The local `signoff run` of 2026-12-20 took about 34 minutes of wall time (1,354 s for the rows and 706 s for the planted fault) with other runs sharing the machine; `.ci/run` prints its own wall time on its last line. A 100 ns run of the whole converter took 242 CPU-seconds at tt, 2.4 CPU-seconds per
+`.ci/run` on a clean clone took 1,249 s of wall time on 2026-12-20 (727 s for the rows, 519 s for the planted fault) and prints its own wall time on its last line. The local `signoff run` of the same day took about 34 minutes with other runs sharing the machine. A 100 ns run of the whole converter took 242 CPU-seconds at tt, 2.4 CPU-seconds per
 simulated nanosecond, so the ramp costs about 2.3 CPU-hours a corner against the plan's 25 CPU-minutes,
 and it runs outside CI (`doc/notes/whole-converter-cpu.md`).
 
