@@ -36,7 +36,7 @@ built. The verdict of `signoff run` is SIGNOFF OPEN: every row that fails is on 
 | boot_startup | 500 ns | 37.3 ns | the same at every corner | schematic, `boot_start` | met |
 | comparator_offset | 15 mV sigma | 6.44 mV | tt, 30 fixed seeds | schematic, `cmp_offset` | met |
 | threshold_taps (own) | 1 mV | 12.9 mV (ss_hot) | tt 6.2, ss_cold 12.3, ff_cold 2.9 | schematic, `ladder_check` | pending |
-| ramp_typical | 3 LSB | 5.42 LSB | tt | schematic, `make ramp` | pending (CPU) |
+| ramp_typical | 3 LSB | 5.42 LSB | tt | schematic, `make ramp` | missed; pending, and outside CI (CPU) |
 | ramp | 3 LSB | not run | | | pending (CPU) |
 | power | 10 mW | 3.25 mW | tt | schematic, `make ramp` | met in `make ramp`, pending in CI (CPU) |
 | sndr, sfdr, g_agree | 52 dB, 62 dB, 0.3 % | not built | | model | pending |
@@ -81,7 +81,7 @@ rather than in the fit; it is not found yet (`doc/notes/ramp-miss.md`, plot `doc
 | ladder_check | about 60 s | |
 | adc_ramp (outside CI) | about 4.4 CPU-hours at tt: 3,048 s for the three fits, 12,912 s for the eight chunks, about 65 minutes of wall time on the shared machine | three stage fits and eight 16-conversion chunks, run in parallel |
 
-`.ci/run` on a clean clone took 1,249 s of wall time on 2026-12-20 (727 s for the rows, 519 s for the planted fault) and prints its own wall time on its last line. The local `signoff run` of the same day took about 34 minutes with other runs sharing the machine. A 100 ns run of the whole converter took 242 CPU-seconds at tt, 2.4 CPU-seconds per
+`.ci/run` on a clean clone took 1,249 s of wall time on commit 4dbc3a9 (727 s for the rows, 519 s for the planted fault) and 1,125 s on commit e83a18a (698 s and 425 s), both on 2026-12-20, and prints its own wall time on its last line. The local `signoff run` of the same day took about 34 minutes with other runs sharing the machine. A 100 ns run of the whole converter took 242 CPU-seconds at tt, 2.4 CPU-seconds per
 simulated nanosecond, so the ramp costs about 2.3 CPU-hours a corner against the plan's 25 CPU-minutes,
 and it runs outside CI (`doc/notes/whole-converter-cpu.md`).
 
