@@ -8,7 +8,7 @@ help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
 
 ramp: ## whole transistor converter through the 128-step ramp at CORNER
-	signoff sim long/ramp.toml adc_ramp --corner $(CORNER)
+	signoff sim $(CONFIG) adc_ramp --corner $(CORNER)
 
 ron: ## on-resistance and stress of every switch type (a recorded run, corners set in the deck)
 	mkdir -p build/ron && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/ron/

@@ -3,6 +3,7 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
+.lib cornerDIO.lib dio_tt
 .param vdd=1.2
 .include ../spice/bootsw.spice
 

@@ -45,9 +45,9 @@ XLD VDD 0 VREFP VREFN P1 P2 P1 0 0 0 0 0 0 0 0 T20 T12 T16 T24 T08 VCALP VCALN
 
 * STAGE 1 AND ITS LOAD
 XS1 VDD VDDD 0 INP INN R1P R1N VREFP VREFN VCM VCMI IB1 T20 T12 VCALP VCALN
-+ P1 P1E P2 LC1 G1 G2 0 0 0 D1H D1L stage1
++ P1 P1E P2 LC1 G1 G2 0 0 D1H D1L stage1
 XS2 VDD VDDD 0 R1P R1N R2P R2N VREFP VREFN VCM VCMI IB2 T20 T12 VCALP VCALN
-+ P2 P2E P1 LC2 G2 G1 0 0 0 D2H D2L stage2
++ P2 P2E P1 LC2 G2 G1 0 0 D2H D2L stage2
 XL1 L1 D1H VDDD 0 sg13g2_inv_1
 XL2 L2 D1L VDDD 0 sg13g2_inv_1
 XL3 L3 D2H VDDD 0 sg13g2_inv_1

@@ -3,6 +3,7 @@
 .lib cornerMOSlv.lib mos_ss
 .lib cornerCAP.lib cap_wcs
 .lib cornerRES.lib res_wcs
+.lib cornerDIO.lib dio_ss
 .temp -40
 .param vdd=1.08
 .include ../spice/bootsw.spice
@@ -46,13 +47,10 @@ VMT vmt vot 0
 ROT vmt outt 10
 XT int clk outt vss sg13_lv_nmos w=5u l=0.13u
 
-.save v(int) v(outt) i(vmt) i(vm40) i(vm24) i(vm10) i(vm2) v(clk) v(g10) v(g2) v(g24) v(g40) v(in10)
-+ v(in2) v(in24) v(in40) v(out10) v(out2) v(out24) v(out40) v(vdd) v(vss) v(xb10.bot) v(xb10.clkb)
-+ v(xb10.clkd) v(xb10.clkdb) v(xb10.gd1) v(xb10.gd2) v(xb10.p) v(xb10.pp) v(xb10.top) v(xb2.bot)
-+ v(xb2.clkb) v(xb2.clkd) v(xb2.clkdb) v(xb2.gd1) v(xb2.gd2) v(xb2.p) v(xb2.pp) v(xb2.top)
-+ v(xb24.bot) v(xb24.clkb) v(xb24.clkd) v(xb24.clkdb) v(xb24.gd1) v(xb24.gd2) v(xb24.p) v(xb24.pp)
-+ v(xb24.top) v(xb40.bot) v(xb40.clkb) v(xb40.clkd) v(xb40.clkdb) v(xb40.gd1) v(xb40.gd2) v(xb40.p)
-+ v(xb40.pp) v(xb40.top)
+.save v(int) v(outt) i(vmt) i(vm40) i(vm24) i(vm10) i(vm2) v(clk) v(vdd) v(vss) v(g40) v(in40)
++ v(out40) v(xb40.clkb) v(xb40.top) v(xb40.bot) v(xb40.p) v(g24) v(in24) v(out24) v(xb24.clkb)
++ v(xb24.top) v(xb24.bot) v(xb24.p) v(g10) v(in10) v(out10) v(xb10.clkb) v(xb10.top) v(xb10.bot)
++ v(xb10.p) v(g2) v(in2) v(out2) v(xb2.clkb) v(xb2.top) v(xb2.bot) v(xb2.p)
 
 .options method=gear reltol=1e-4
 .control
@@ -141,12 +139,13 @@ tran 10p 205n 25n
 
 let worst = 0
 let local = 0
-set dn = ( xmpi1 xmni1 xmpi2 xmni2 xmpi3 xmni3 xcb xmnba xmnbb xmpt xmng1 xmng2 xmng3 xmpg xmnp1 xmnp2 xmpp1 xmpp2 xmnin xmsw )
-set dd = ( xb40.clkb xb40.clkb xb40.clkd xb40.clkd xb40.clkdb xb40.clkdb xb40.top xb40.bot xb40.bot xb40.top g40 xb40.gd1 xb40.gd2 g40 xb40.p xb40.p xb40.pp xb40.p xb40.bot in40 )
-set dg = ( clk clk xb40.clkb xb40.clkb xb40.clkd xb40.clkd xb40.bot xb40.clkb xb40.clkdb g40 vdd xb40.clkb xb40.clkdb xb40.p g40 clk clk xb40.clkd g40 g40 )
-set ds = ( vdd vss vdd vss vdd vss xb40.bot vss vss vdd xb40.gd1 xb40.gd2 vss xb40.top xb40.bot xb40.bot vdd xb40.pp in40 out40 )
+set dn = ( xmpi xmni xmnb xmpt xmpp xmnp xmpg xmnin xmng xmsw )
+set dd = ( xb40.clkb xb40.clkb xb40.bot xb40.top xb40.p xb40.p g40 in40 g40 in40 )
+set dg = ( clk clk xb40.clkb g40 clk clk xb40.p g40 xb40.p g40 )
+set ds = ( vdd vss vss vdd vdd xb40.bot xb40.top xb40.bot xb40.bot out40 )
+set db = ( vdd vss vss xb40.top vdd xb40.bot xb40.top xb40.bot xb40.bot xb40.bot )
 let k = 1
-while k <= 20
+while k <= 10
   set j = "$&k"
   let pair = vecmax(abs(v($dd[$j]) - v($dg[$j])))
   if pair > local
@@ -162,6 +161,21 @@ while k <= 20
   if pair > local
     let local = pair
     set here = "$dn[$j] gate-source"
+  end
+  let pair = vecmax(abs(v($dd[$j]) - v($db[$j])))
+  if pair > local
+    let local = pair
+    set here = "$dn[$j] drain-bulk"
+  end
+  let pair = vecmax(abs(v($dg[$j]) - v($db[$j])))
+  if pair > local
+    let local = pair
+    set here = "$dn[$j] gate-bulk"
+  end
+  let pair = vecmax(abs(v($ds[$j]) - v($db[$j])))
+  if pair > local
+    let local = pair
+    set here = "$dn[$j] source-bulk"
   end
   let k = k + 1
 end
@@ -170,12 +184,13 @@ if local > worst
   let worst = local
 end
 let local = 0
-set dn = ( xmpi1 xmni1 xmpi2 xmni2 xmpi3 xmni3 xcb xmnba xmnbb xmpt xmng1 xmng2 xmng3 xmpg xmnp1 xmnp2 xmpp1 xmpp2 xmnin xmsw )
-set dd = ( xb24.clkb xb24.clkb xb24.clkd xb24.clkd xb24.clkdb xb24.clkdb xb24.top xb24.bot xb24.bot xb24.top g24 xb24.gd1 xb24.gd2 g24 xb24.p xb24.p xb24.pp xb24.p xb24.bot in24 )
-set dg = ( clk clk xb24.clkb xb24.clkb xb24.clkd xb24.clkd xb24.bot xb24.clkb xb24.clkdb g24 vdd xb24.clkb xb24.clkdb xb24.p g24 clk clk xb24.clkd g24 g24 )
-set ds = ( vdd vss vdd vss vdd vss xb24.bot vss vss vdd xb24.gd1 xb24.gd2 vss xb24.top xb24.bot xb24.bot vdd xb24.pp in24 out24 )
+set dn = ( xmpi xmni xmnb xmpt xmpp xmnp xmpg xmnin xmng xmsw )
+set dd = ( xb24.clkb xb24.clkb xb24.bot xb24.top xb24.p xb24.p g24 in24 g24 in24 )
+set dg = ( clk clk xb24.clkb g24 clk clk xb24.p g24 xb24.p g24 )
+set ds = ( vdd vss vss vdd vdd xb24.bot xb24.top xb24.bot xb24.bot out24 )
+set db = ( vdd vss vss xb24.top vdd xb24.bot xb24.top xb24.bot xb24.bot xb24.bot )
 let k = 1
-while k <= 20
+while k <= 10
   set j = "$&k"
   let pair = vecmax(abs(v($dd[$j]) - v($dg[$j])))
   if pair > local
@@ -191,6 +206,21 @@ while k <= 20
   if pair > local
     let local = pair
     set here = "$dn[$j] gate-source"
+  end
+  let pair = vecmax(abs(v($dd[$j]) - v($db[$j])))
+  if pair > local
+    let local = pair
+    set here = "$dn[$j] drain-bulk"
+  end
+  let pair = vecmax(abs(v($dg[$j]) - v($db[$j])))
+  if pair > local
+    let local = pair
+    set here = "$dn[$j] gate-bulk"
+  end
+  let pair = vecmax(abs(v($ds[$j]) - v($db[$j])))
+  if pair > local
+    let local = pair
+    set here = "$dn[$j] source-bulk"
   end
   let k = k + 1
 end
@@ -199,12 +229,13 @@ if local > worst
   let worst = local
 end
 let local = 0
-set dn = ( xmpi1 xmni1 xmpi2 xmni2 xmpi3 xmni3 xcb xmnba xmnbb xmpt xmng1 xmng2 xmng3 xmpg xmnp1 xmnp2 xmpp1 xmpp2 xmnin xmsw )
-set dd = ( xb10.clkb xb10.clkb xb10.clkd xb10.clkd xb10.clkdb xb10.clkdb xb10.top xb10.bot xb10.bot xb10.top g10 xb10.gd1 xb10.gd2 g10 xb10.p xb10.p xb10.pp xb10.p xb10.bot in10 )
-set dg = ( clk clk xb10.clkb xb10.clkb xb10.clkd xb10.clkd xb10.bot xb10.clkb xb10.clkdb g10 vdd xb10.clkb xb10.clkdb xb10.p g10 clk clk xb10.clkd g10 g10 )
-set ds = ( vdd vss vdd vss vdd vss xb10.bot vss vss vdd xb10.gd1 xb10.gd2 vss xb10.top xb10.bot xb10.bot vdd xb10.pp in10 out10 )
+set dn = ( xmpi xmni xmnb xmpt xmpp xmnp xmpg xmnin xmng xmsw )
+set dd = ( xb10.clkb xb10.clkb xb10.bot xb10.top xb10.p xb10.p g10 in10 g10 in10 )
+set dg = ( clk clk xb10.clkb g10 clk clk xb10.p g10 xb10.p g10 )
+set ds = ( vdd vss vss vdd vdd xb10.bot xb10.top xb10.bot xb10.bot out10 )
+set db = ( vdd vss vss xb10.top vdd xb10.bot xb10.top xb10.bot xb10.bot xb10.bot )
 let k = 1
-while k <= 20
+while k <= 10
   set j = "$&k"
   let pair = vecmax(abs(v($dd[$j]) - v($dg[$j])))
   if pair > local
@@ -220,6 +251,21 @@ while k <= 20
   if pair > local
     let local = pair
     set here = "$dn[$j] gate-source"
+  end
+  let pair = vecmax(abs(v($dd[$j]) - v($db[$j])))
+  if pair > local
+    let local = pair
+    set here = "$dn[$j] drain-bulk"
+  end
+  let pair = vecmax(abs(v($dg[$j]) - v($db[$j])))
+  if pair > local
+    let local = pair
+    set here = "$dn[$j] gate-bulk"
+  end
+  let pair = vecmax(abs(v($ds[$j]) - v($db[$j])))
+  if pair > local
+    let local = pair
+    set here = "$dn[$j] source-bulk"
   end
   let k = k + 1
 end
@@ -228,12 +274,13 @@ if local > worst
   let worst = local
 end
 let local = 0
-set dn = ( xmpi1 xmni1 xmpi2 xmni2 xmpi3 xmni3 xcb xmnba xmnbb xmpt xmng1 xmng2 xmng3 xmpg xmnp1 xmnp2 xmpp1 xmpp2 xmnin xmsw )
-set dd = ( xb2.clkb xb2.clkb xb2.clkd xb2.clkd xb2.clkdb xb2.clkdb xb2.top xb2.bot xb2.bot xb2.top g2 xb2.gd1 xb2.gd2 g2 xb2.p xb2.p xb2.pp xb2.p xb2.bot in2 )
-set dg = ( clk clk xb2.clkb xb2.clkb xb2.clkd xb2.clkd xb2.bot xb2.clkb xb2.clkdb g2 vdd xb2.clkb xb2.clkdb xb2.p g2 clk clk xb2.clkd g2 g2 )
-set ds = ( vdd vss vdd vss vdd vss xb2.bot vss vss vdd xb2.gd1 xb2.gd2 vss xb2.top xb2.bot xb2.bot vdd xb2.pp in2 out2 )
+set dn = ( xmpi xmni xmnb xmpt xmpp xmnp xmpg xmnin xmng xmsw )
+set dd = ( xb2.clkb xb2.clkb xb2.bot xb2.top xb2.p xb2.p g2 in2 g2 in2 )
+set dg = ( clk clk xb2.clkb g2 clk clk xb2.p g2 xb2.p g2 )
+set ds = ( vdd vss vss vdd vdd xb2.bot xb2.top xb2.bot xb2.bot out2 )
+set db = ( vdd vss vss xb2.top vdd xb2.bot xb2.top xb2.bot xb2.bot xb2.bot )
 let k = 1
-while k <= 20
+while k <= 10
   set j = "$&k"
   let pair = vecmax(abs(v($dd[$j]) - v($dg[$j])))
   if pair > local
@@ -249,6 +296,21 @@ while k <= 20
   if pair > local
     let local = pair
     set here = "$dn[$j] gate-source"
+  end
+  let pair = vecmax(abs(v($dd[$j]) - v($db[$j])))
+  if pair > local
+    let local = pair
+    set here = "$dn[$j] drain-bulk"
+  end
+  let pair = vecmax(abs(v($dg[$j]) - v($db[$j])))
+  if pair > local
+    let local = pair
+    set here = "$dn[$j] gate-bulk"
+  end
+  let pair = vecmax(abs(v($ds[$j]) - v($db[$j])))
+  if pair > local
+    let local = pair
+    set here = "$dn[$j] source-bulk"
   end
   let k = k + 1
 end

@@ -9,11 +9,16 @@
 * INPUT SELECT
 XG1 CKS CALF P2 VDDD VSS sg13g2_nor2b_1
 XG2 CKC P2 CALF VDDD VSS sg13g2_and2_1
-* three comparator gates and wiring, about 15 fF a side
 XBSP VDD VSS CKS VINP CIP GSP bootsw wsw=2u cboot=10u
 XBSN VDD VSS CKS VINN CIN GSN bootsw wsw=2u cboot=10u
 XBCP VDD VSS CKC VCALP CIP GCP bootsw wsw=2u cboot=10u
 XBCN VDD VSS CKC VCALN CIN GCN bootsw wsw=2u cboot=10u
+
+* SAMPLED INPUT
+* 250 fF a side holds the input against the three comparators' kickback,
+* which moved the bare gates by about 200 mV when they fired.
+XCIP CIP VSS cap_cmim w=12.9u l=12.9u
+XCIN CIN VSS cap_cmim w=12.9u l=12.9u
 CWIP CIP VSS 5f
 CWIN CIN VSS 5f
 

@@ -1,4 +1,4 @@
-.subckt ladder VDD VSS VREFP VREFN P1 P2 LCLK CAL_EN LEV0 LEV1 LEV2 LEVS SH0 SH1 SH2
+.subckt ladder VDD VSS VREFP VREFN LEV4 LEV3 LEV2 LEV1 LEV0 SH2 SH1 SH0
 + T20 T12 T16 T24 T08 VCALP VCALN FHP FHN FMP FMN FLP FLN
 
 * RESISTOR STRING
@@ -49,60 +49,37 @@ XCFT24 T24 VSS cap_cmim w=36.5u l=36.5u
 XRFT08 TAP8 T08 VSS rppd w=1u l=7.5u
 XCFT08 T08 VSS cap_cmim w=36.5u l=36.5u
 
-* CONTROL REGISTERS
-* Registered when the stage that takes the level starts sampling, so the
-* level holds through its sampling and amplification
-XQEN QEN LCLK CAL_EN VDD VDD VSS sg13g2_dfrbpq_1
-XQL0 QL0 LCLK LEV0 VDD VDD VSS sg13g2_dfrbpq_1
-XQL1 QL1 LCLK LEV1 VDD VDD VSS sg13g2_dfrbpq_1
-XQL2 QL2 LCLK LEV2 VDD VDD VSS sg13g2_dfrbpq_1
-XQLS QLS LCLK LEVS VDD VDD VSS sg13g2_dfrbpq_1
-XQS0 QS0 LCLK SH0 VDD VDD VSS sg13g2_dfrbpq_1
-XQS1 QS1 LCLK SH1 VDD VDD VSS sg13g2_dfrbpq_1
-XQS2 QS2 LCLK SH2 VDD VDD VSS sg13g2_dfrbpq_1
-
-* LEVEL CODE
-* VCALP takes code 16 + k (or 16 - k for a negative level) of a 5-bit R-2R
-* DAC between VREFN and VREFP, VCALN the mirror code. Index 0 to 4 selects k
-* = 1, 4, 8, 12, 15; indices 5 to 7 and CAL_EN low give code 16 on both.
-XIL0 LB0 QL0 VDD VSS sg13g2_inv_1
-XIL1 LB1 QL1 VDD VSS sg13g2_inv_1
-XIL2 LB2 QL2 VDD VSS sg13g2_inv_1
-XH0 H0 QEN LB2 LB1 LB0 VDD VSS sg13g2_and4_1
-XH1 H1 QEN LB2 LB1 QL0 VDD VSS sg13g2_and4_1
-XH2 H2 QEN LB2 QL1 LB0 VDD VSS sg13g2_and4_1
-XH3 H3 QEN LB2 QL1 QL0 VDD VSS sg13g2_and4_1
-XH4 H4 QEN QL2 LB1 LB0 VDD VSS sg13g2_and4_1
-XB0 B0 H0 H4 VDD VSS sg13g2_or2_1
-XB1 B1 H4 H0 QLS VDD VSS sg13g2_mux2_1
-XU2 U2 H1 H3 H4 VDD VSS sg13g2_or3_1
-XD2 D2 H0 H1 H3 VDD VSS sg13g2_or3_1
-XB2 B2 U2 D2 QLS VDD VSS sg13g2_mux2_1
-XU3 U3 H2 H3 H4 VDD VSS sg13g2_or3_1
-XD3 D3 H0 H1 H2 VDD VSS sg13g2_or3_1
-XB3 B3 U3 D3 QLS VDD VSS sg13g2_mux2_1
-XB4 B4 QLS QEN VDD VSS sg13g2_nand2_1
-XI4 BB4 B4 VDD VSS sg13g2_inv_1
-XI0 BB0 B0 VDD VSS sg13g2_inv_1
-XI1 BB1 B1 VDD VSS sg13g2_inv_1
-XI2 BB2 B2 VDD VSS sg13g2_inv_1
-XI3 BB3 B3 VDD VSS sg13g2_inv_1
+* CODE BUFFERS
+* The engine sets LEV to the level DACs' code B (16 + k, or 16 - k for a
+* negative level, 16 when idle) and SH to the flash shift j in two's
+* complement, both static through each conversion. Two inverters a bit drive
+* the wide leg switches and keep that load off the engine's outputs.
+XIL0 BB0 LEV0 VDD VSS sg13g2_inv_1
+XIL1 BB1 LEV1 VDD VSS sg13g2_inv_1
+XIL2 BB2 LEV2 VDD VSS sg13g2_inv_1
+XIL3 BB3 LEV3 VDD VSS sg13g2_inv_1
+XIL4 BB4 LEV4 VDD VSS sg13g2_inv_1
+XIB0 B0 BB0 VDD VSS sg13g2_inv_1
+XIB1 B1 BB1 VDD VSS sg13g2_inv_1
+XIB2 B2 BB2 VDD VSS sg13g2_inv_1
+XIB3 B3 BB3 VDD VSS sg13g2_inv_1
+XIB4 B4 BB4 VDD VSS sg13g2_inv_1
 
 * LEVEL DACS
-* R of 1 kohm keeps the output resistance near 1 kohm with the switches
+* VCALP is VREFN + B/32 Vref and VCALN the mirror, VREFP - B/32 Vref. R of
+* 1 kohm keeps the output resistance near 1 kohm with the switches.
 XDCP VCALP VREFN VREFP VREFN VDD VSS BB4 BB3 BB2 BB1 BB0 ladder_dac r=1 sw=10
 XDCN VCALN VREFP VREFP VREFN VDD VSS B4 B3 B2 B1 B0 ladder_dac r=1 sw=10
 
 * SHIFT CODE
-* Shift j (two's complement) is forced to 0 while CAL_EN is low. Codes
-* 24 + j, 16 + j and 8 + j are (1, ~j2, j2, j1, j0), (~j2, j2, j2, j1, j0) and
-* (0, ~j2, j2, j1, j0); the N references are the mirror codes.
-XJ0 J0 QS0 QEN VDD VSS sg13g2_and2_1
-XJ1 J1 QS1 QEN VDD VSS sg13g2_and2_1
-XJ2 J2 QS2 QEN VDD VSS sg13g2_and2_1
-XJB0 JB0 J0 VDD VSS sg13g2_inv_1
-XJB1 JB1 J1 VDD VSS sg13g2_inv_1
-XJB2 JB2 J2 VDD VSS sg13g2_inv_1
+* Codes 24 + j, 16 + j and 8 + j are (1, ~j2, j2, j1, j0), (~j2, j2, j2, j1,
+* j0) and (0, ~j2, j2, j1, j0); the N references are the mirror codes.
+XJB0 JB0 SH0 VDD VSS sg13g2_inv_1
+XJB1 JB1 SH1 VDD VSS sg13g2_inv_1
+XJB2 JB2 SH2 VDD VSS sg13g2_inv_1
+XJ0 J0 JB0 VDD VSS sg13g2_inv_1
+XJ1 J1 JB1 VDD VSS sg13g2_inv_1
+XJ2 J2 JB2 VDD VSS sg13g2_inv_1
 
 * FLASH REFERENCE DACS
 * They feed comparator gates only, so 4 kohm legs save current. The shift

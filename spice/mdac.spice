@@ -1,23 +1,28 @@
 * Flip-around MDAC with bottom-plate sampling, split Cs halves and the
 * calibration multiplexers. TPP and TPN are the top plates (OTA inputs).
 .include bootsw.spice
-.subckt mdac VDD VDDD VSS VINP VINN TPP TPN OUTP OUTN VREFP VREFN VCM VCMI
-+ VCALP VCALN PS PSE PA CALIN CALZ CALDAC XL XLB XNL XNLB XH XHB XNH XNHB
-+ scale=1 ncs=9 ncf=8
-* unit of 60 fF at stage 1, halved for stage 2, a quarter for stages 3 to 7
-.param wu={6.3246u*sqrt(scale)}
+.subckt mdac VDD VDDD VSS VINP VINN TPP TPN OUTP OUTN VREFP VREFN VCMI
++ VCALP VCALN PS PSE PA GA CALIN CALDAC XL XLB XNL XNLB XH XHB XNH XNHB
++ scale=1 ncf=7 ncz=1
+* unit of 64 fF at stage 1, halved for stage 2, a quarter for stages 3 to 7
+.param wu={6.53u*sqrt(scale)}
 .param ws={scale*1u}
 .param wb={sqrt(scale)*1u}
+.param ncs={ncf+ncz}
 
 * CAPACITORS
-* Cs is split into two equal halves (A, B) so that D = 0 sends them to
-* opposite references. ncs and ncf are in units and set the ratio with the
-* OTA's Cgd counted in Cf.
+* All of Cs, Cz and Cf sample the input, so g is gamma1 (Cs + Cz + Cf)/Cf.
+* Only Cs takes the sub-DAC, and Cs is Cf + Cz, so the sub-DAC step alpha1
+* stays at g/2 whatever gamma1 is. Cs is split into two equal halves (A, B)
+* so that D = 0 sends them to opposite references. Cz behaves as D = 0 in
+* every conversion: the P and N plates are shorted while amplifying.
 XCSAP TPP BSAP cap_cmim w={wu} l={wu*ncs/2}
 XCSBP TPP BSBP cap_cmim w={wu} l={wu*ncs/2}
+XCZP TPP BZP cap_cmim w={wu} l={wu*ncz}
 XCFP TPP BCFP cap_cmim w={wu} l={wu*ncf}
 XCSAN TPN BSAN cap_cmim w={wu} l={wu*ncs/2}
 XCSBN TPN BSBN cap_cmim w={wu} l={wu*ncs/2}
+XCZN TPN BZN cap_cmim w={wu} l={wu*ncz}
 XCFN TPN BCFN cap_cmim w={wu} l={wu*ncf}
 
 * ESTIMATED WIRE AND PLATE LOADS
@@ -27,17 +32,16 @@ CWSBP BSBP VSS {scale*20f}
 CWCFP BCFP VSS {scale*30f}
 CWSAN BSAN VSS {scale*20f}
 CWSBN BSBN VSS {scale*20f}
+CWZP BZP VSS {scale*5f}
+CWZN BZN VSS {scale*5f}
 CWCFN BCFN VSS {scale*30f}
 CWTP TPP VSS {scale*10f}
 CWTN TPN VSS {scale*10f}
 
 * PHASE GATING
-XGS1 SELN CALIN CALZ VDDD VSS sg13g2_or2_1
-XGS2 CKIN SELN PS VDDD VSS sg13g2_nor2b_2
+XGS2 CKIN CALIN PS VDDD VSS sg13g2_nor2b_2
 XGS3 CKCAL PS CALIN VDDD VSS sg13g2_and2_2
-XGS4 CKZ PS CALZ VDDD VSS sg13g2_and2_2
 XGS5 CKDAC PA CALDAC VDDD VSS sg13g2_and2_2
-XGS6 CKFL PA VDDD VSS sg13g2_buf_2
 
 * INPUT SAMPLING
 * Every boot capacitor is about 7 um times the square root of the switch width
@@ -47,26 +51,21 @@ XGS6 CKFL PA VDDD VSS sg13g2_buf_2
 XBIP VDD VSS CKIN VINP BCFP GIP bootsw wsw={18*ws} cboot={35*wb}
 XSIPA VINP GIP BSAP VSS sg13_lv_nmos w={10*ws} l=0.13u
 XSIPB VINP GIP BSBP VSS sg13_lv_nmos w={10*ws} l=0.13u
+XSIPZ VINP GIP BZP VSS sg13_lv_nmos w={2*ws} l=0.13u
 XBIN VDD VSS CKIN VINN BCFN GIN bootsw wsw={18*ws} cboot={35*wb}
 XSINA VINN GIN BSAN VSS sg13_lv_nmos w={10*ws} l=0.13u
 XSINB VINN GIN BSBN VSS sg13_lv_nmos w={10*ws} l=0.13u
+XSINZ VINN GIN BZN VSS sg13_lv_nmos w={2*ws} l=0.13u
 
 * LEVEL SAMPLING
 XBCP VDD VSS CKCAL VCALP BCFP GCP bootsw wsw={9*ws} cboot={24*wb}
 XSCPA VCALP GCP BSAP VSS sg13_lv_nmos w={5*ws} l=0.13u
 XSCPB VCALP GCP BSBP VSS sg13_lv_nmos w={5*ws} l=0.13u
+XSCPZ VCALP GCP BZP VSS sg13_lv_nmos w={1*ws} l=0.13u
 XBCN VDD VSS CKCAL VCALN BCFN GCN bootsw wsw={9*ws} cboot={24*wb}
 XSCNA VCALN GCN BSAN VSS sg13_lv_nmos w={5*ws} l=0.13u
 XSCNB VCALN GCN BSBN VSS sg13_lv_nmos w={5*ws} l=0.13u
-
-* ZERO SAMPLING
-* Both sides sample VCM through one boosted gate
-XBZ VDD VSS CKZ VCM BCFP GZ bootsw wsw={5*ws} cboot={25*wb}
-XSZPA VCM GZ BSAP VSS sg13_lv_nmos w={5*ws} l=0.13u
-XSZPB VCM GZ BSBP VSS sg13_lv_nmos w={5*ws} l=0.13u
-XSZNF VCM GZ BCFN VSS sg13_lv_nmos w={5*ws} l=0.13u
-XSZNA VCM GZ BSAN VSS sg13_lv_nmos w={5*ws} l=0.13u
-XSZNB VCM GZ BSBN VSS sg13_lv_nmos w={5*ws} l=0.13u
+XSCNZ VCALN GCN BZN VSS sg13_lv_nmos w={1*ws} l=0.13u
 
 * TOP PLATES
 * VCMI sits near VSS, so plain NMOS opened by the early phase
@@ -75,8 +74,14 @@ XTPN TPN PSE VCMI VSS sg13_lv_nmos w={10*ws} l=0.13u ng={max(1,2*scale)}
 
 * FLIP
 * In the feedback loop, so its resistance shows up in settling only
-XBFP VDD VSS CKFL OUTP BCFP GFP bootsw wsw={20*ws} cboot={31*wb}
-XBFN VDD VSS CKFL OUTN BCFN GFN bootsw wsw={20*ws} cboot={31*wb}
+XBFP VDD VSS PA OUTP BCFP GFP bootsw wsw={20*ws} cboot={31*wb}
+XBFN VDD VSS PA OUTN BCFN GFN bootsw wsw={20*ws} cboot={31*wb}
+
+* D = 0 PART
+* The plates sit near VCM, so the OTA's CMFB gate, boosted to about
+* VCM + 0.9 VDD in the amplify phase, opens this switch. It carries only Cz's
+* charge, about 0.1 ns through it.
+XSZ BZP GA BZN VSS sg13_lv_nmos w={max(0.5u,2*ws)} l=0.13u
 
 * SUB-DAC
 * Plain devices at the references: 16u and 24u measured 285 and 270 ohm at

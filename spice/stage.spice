@@ -6,13 +6,13 @@
 .include cmp.spice
 .include decode.spice
 .subckt stage VDD VDDD VSS VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IB T20 T12
-+ VCALP VCALN PS PSE PA LC GS GA CALIN CALZ CALDAC DH DL scale=1 ncs=9 ncf=8
++ VCALP VCALN PS PSE PA LC GS GA CALIN CALDAC DH DL scale=1 ncf=7 ncz=1
 
 * MDAC AND AMPLIFIER
 * OUTP follows INP, so the P-side top plate goes to INN for negative feedback
 * and the residue keeps the sign of the input.
-XM VDD VDDD VSS VINP VINN TPP TPN VOUTP VOUTN VREFP VREFN VCM VCMI VCALP VCALN
-+ PS PSE PA CALIN CALZ CALDAC XL XLB XNL XNLB XH XHB XNH XNHB mdac scale={scale} ncs={ncs} ncf={ncf}
+XM VDD VDDD VSS VINP VINN TPP TPN VOUTP VOUTN VREFP VREFN VCMI VCALP VCALN
++ PS PSE PA GA CALIN CALDAC XL XLB XNL XNLB XH XHB XNH XNHB mdac scale={scale} ncf={ncf} ncz={ncz}
 XA VDD VSS TPN TPP VOUTP VOUTN VCM IB GA GS ota scale={scale}
 
 * SUB-ADC

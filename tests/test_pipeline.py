@@ -40,7 +40,7 @@ def test_fit_recovers_linear_stage_exactly():
     gamma1, epsilon = 0.947, 0.121
     dac = residue(0 * LEVELS, LEVELS, gamma1, 0, epsilon)
     both = residue(LEVELS, LEVELS, gamma1, 0, epsilon)
-    fit = pipeline.fit_stage(LEVELS, dac, both, cubic=False)
+    fit = pipeline.fit_stage(LEVELS, dac, LEVELS, both, cubic=False)
     assert fit["alpha1"] == pytest.approx(gamma1 * (1 + epsilon), abs=1e-12)
     assert fit["g"] == pytest.approx(gamma1 * (2 + epsilon), abs=1e-12)
     assert fit["alpha3"] == 0
@@ -50,7 +50,7 @@ def test_fit_separates_offsets_of_both_steps():
     gamma1, epsilon = 0.95, 0.1
     dac = residue(0 * LEVELS, LEVELS, gamma1, 0, epsilon) + 0.0125
     both = residue(LEVELS, LEVELS, gamma1, 0, epsilon) + 0.0125
-    fit = pipeline.fit_stage(LEVELS, dac, both, cubic=False)
+    fit = pipeline.fit_stage(LEVELS, dac, LEVELS, both, cubic=False)
     assert fit["g"] == pytest.approx(gamma1 * (2 + epsilon), abs=1e-12)
     assert fit["c1"] == pytest.approx(-0.0125, abs=1e-12)
     # equation (9) carries the offset with the opposite sign to equation (6)
@@ -61,34 +61,46 @@ def test_fit_cubic_stage():
     gamma1, gamma3, epsilon = 0.96, -0.02, 0.12
     dac = residue(0 * LEVELS, LEVELS, gamma1, gamma3, epsilon)
     both = residue(LEVELS, LEVELS, gamma1, gamma3, epsilon)
-    fit = pipeline.fit_stage(LEVELS, dac, both, cubic=True)
+    fit = pipeline.fit_stage(LEVELS, dac, LEVELS, both, cubic=True)
     assert fit["alpha1"] == pytest.approx(gamma1 * (1 + epsilon), rel=2e-3)
     assert fit["g"] == pytest.approx(gamma1 * (2 + epsilon), rel=2e-3)
     assert fit["alpha3"] == pytest.approx(-gamma3 / gamma1**3, rel=0.1)
     assert fit["alpha3"] > 0
 
 
+def test_fit_takes_different_levels_in_each_step():
+    gamma1, epsilon = 0.93, 0.1
+    both_levels = np.concatenate([LEVELS, LEVELS[::-1] * 0.5])
+    dac = residue(0 * LEVELS, LEVELS, gamma1, 0, epsilon)
+    both = residue(both_levels, both_levels, gamma1, 0, epsilon)
+    fit = pipeline.fit_stage(LEVELS, dac, both_levels, both, cubic=False)
+    assert fit["alpha1"] == pytest.approx(gamma1 * (1 + epsilon), abs=1e-12)
+    assert fit["g"] == pytest.approx(gamma1 * (2 + epsilon), abs=1e-12)
+
+
 def test_fit_catches_swapped_residue_sign():
     gamma1, epsilon = 0.95, 0.12
     dac = residue(0 * LEVELS, LEVELS, gamma1, 0, epsilon)
     both = residue(LEVELS, LEVELS, gamma1, 0, epsilon)
-    fit = pipeline.fit_stage(LEVELS, -dac, both, cubic=False)
+    fit = pipeline.fit_stage(LEVELS, -dac, LEVELS, both, cubic=False)
     assert fit["alpha1"] == pytest.approx(-gamma1 * (1 + epsilon))
 
 
 @pytest.mark.parametrize("levels", [LEVELS[:5], np.array([0.5, 0.5, -0.5, -0.5])])
 def test_fit_refuses_too_few_or_one_signed_levels(levels):
     with pytest.raises(pipeline.InputError):
-        pipeline.fit_stage(levels, -levels, levels, cubic=True)
+        pipeline.fit_stage(levels, -levels, LEVELS, LEVELS, cubic=True)
 
 
 def test_fit_refuses_nan_and_short_input():
     dac = -LEVELS.copy()
     dac[3] = np.nan
     with pytest.raises(pipeline.InputError):
-        pipeline.fit_stage(LEVELS, dac, LEVELS, cubic=False)
+        pipeline.fit_stage(LEVELS, dac, LEVELS, LEVELS, cubic=False)
     with pytest.raises(pipeline.InputError):
-        pipeline.fit_stage(LEVELS, -LEVELS[:-1], LEVELS, cubic=False)
+        pipeline.fit_stage(LEVELS, -LEVELS[:-1], LEVELS, LEVELS, cubic=False)
+    with pytest.raises(pipeline.InputError):
+        pipeline.fit_stage(LEVELS, -LEVELS, LEVELS, LEVELS[:-1], cubic=False)
 
 
 # CORRECTION
@@ -204,3 +216,53 @@ def test_read_table_refuses_missing_file_and_column(tmp_path):
     path.write_text("time v(a)\n0 1\n")
     with pytest.raises(pipeline.InputError):
         pipeline.read_table(path, ["time", "v(b)"])
+
+
+# STAGE CONSISTENCY
+
+def test_stage_error_of_a_consistent_stage_is_zero():
+    gamma1, gamma3, epsilon = 0.95, -0.02, 0.12
+    vin = np.linspace(-0.9, 0.9, 37)
+    code = (vin > 0.25).astype(int) + (vin > -0.25).astype(int) - 1
+    out = residue(vin, code, gamma1, gamma3, epsilon)
+    (c,) = coefficients([(gamma1, gamma3, epsilon)])
+    error = pipeline.stage_error_lsb(vin, out, code, c, 1.0)
+    assert np.max(np.abs(error)) < 0.05
+
+
+def test_stage_error_refers_to_the_input_and_keeps_the_sign():
+    gamma1, epsilon = 0.95, 0.12
+    vin = np.array([-0.5, 0.0, 0.1, 0.5])
+    code = np.array([-1, 0, 0, 1])
+    out = residue(vin, code, gamma1, 0, epsilon)
+    out[2] += 0.01 * gamma1 * (2 + epsilon)           # one residue 0.01 Vref high at the input
+    (c,) = coefficients([(gamma1, 0, epsilon)])
+    first = pipeline.stage_error_lsb(vin, out, code, c, 1.0)
+    behind = pipeline.stage_error_lsb(vin, out, code, c, 4.0)
+    assert first[2] == pytest.approx(0.75 * 0.01 * 256, rel=1e-6)
+    assert first[0] == pytest.approx(-0.25 * 0.01 * 256, rel=1e-6)
+    assert behind[2] == pytest.approx(first[2] / 4, rel=1e-6)
+
+
+def test_stage_error_catches_a_swapped_decision():
+    gamma1, epsilon = 0.95, 0.12
+    vin = np.array([-0.5, 0.5])
+    code = np.array([-1, 1])
+    out = residue(vin, code, gamma1, 0, epsilon)
+    (c,) = coefficients([(gamma1, 0, epsilon)])
+    error = pipeline.stage_error_lsb(vin, out, -code, c, 1.0)
+    assert np.max(np.abs(error)) > 100
+
+
+def test_stage_error_refuses_bad_input():
+    c = {"g": 2.0, "alpha1": 1.0, "alpha3": 0.0}
+    with pytest.raises(pipeline.InputError):
+        pipeline.stage_error_lsb([0.1, 0.2], [0.1], [0, 0], c, 1.0)
+    with pytest.raises(pipeline.InputError):
+        pipeline.stage_error_lsb([0.1], [0.1], [2], c, 1.0)
+    with pytest.raises(pipeline.InputError):
+        pipeline.stage_error_lsb([0.1], [np.nan], [0], c, 1.0)
+    with pytest.raises(pipeline.InputError):
+        pipeline.stage_error_lsb([0.1], [0.1], [0], {"g": 2.0, "alpha1": 1.0}, 1.0)
+    with pytest.raises(pipeline.InputError):
+        pipeline.stage_error_lsb([0.1], [0.1], [0], c, 0.0)

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 import os
-import shutil
+import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -14,16 +15,30 @@ import pipeline
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD_NS = 25.0
 HALF_NS = PERIOD_NS / 2
+FIRST_RISE_NS = 2.0       # first rise of CLK; P1 is high while CLK is high
 CONVERSIONS = 128
-CHUNK = 16                # conversions of the ramp in each parallel run
-WARMUP = 5                # conversions before a chunk's first ramp sample
-LATENCY = 4               # conversions after its last, for the flash to decide
+CHUNKS = (43, 43, 42)     # ramp conversions in each parallel run
+WARMUP = 2                # conversions before a chunk's first ramp sample
 RAMP_SPAN = 0.9           # of full scale, each way
-LEVELS = (1, 4, 8, 12, 15)
 VCM = 0.6
+STAGES = 7
 
-# stage cell, its position, its load, cubic correction; odd stages sample in P1
-FITS = (("stage1", 1, "stage2", True), ("stage2", 2, "stage3", True), ("stage3", 3, "stage3", False))
+# calibration levels in Vref/16, in the order the fit applies them
+LEVELS = (15, -1, 8, -12, 4, -15, 1, -8, 12, -4)
+FIT_WARMUP = 2            # periods before the first level
+# Calibration lines change this long after the clock edge that starts a
+# sampling phase, once the amplify phase before it has ended.
+LINE_DELAY_NS = 1.0
+
+# fitted cells: stage cell, instance in the fit deck, cubic correction
+FITS = (("stage1", "xs1", True), ("stage2", "xs2", True), ("stage3", "xs3", False))
+
+# slow nodes of each OTA, carried from the fit run into the ramp
+OTA_STATE = ("cmc", "vbn", "rb", "ap", "an")
+SHARED_STATE = ("vcmi", "vrefp", "vrefn", "vcm", "t20", "t12", "t16", "t24", "t08")
+
+# ramp stage k takes the state of the fit instance at the same clock phase
+STATE_SOURCE = {1: "xs1", 2: "xs2", 3: "xs3", 4: "xs4", 5: "xs3", 6: "xs4", 7: "xs3"}
 
 
 class BenchError(RuntimeError):
@@ -38,6 +53,16 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def fill(template, values):
+    text = (ROOT / "benches" / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(re.findall(r"@[A-Z]+@", text)))
+    if left:
+        raise BenchError(f"{template}: placeholders left unfilled: {', '.join(left)}")
+    return text
+
+
 def run_ngspice(folder, decks, limit_s):
     """Runs each deck in its own single-threaded ngspice, all at once.
     Returns the output of each and the CPU seconds of all of them."""
@@ -45,9 +70,12 @@ def run_ngspice(folder, decks, limit_s):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     running = {}
     for name, text in decks.items():
-        (folder / f"{name}.sp").write_text(text)
-        log = open(folder / f"{name}.log", "w")
-        running[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+        run = folder / name
+        run.mkdir(exist_ok=True)
+        shutil.copy(folder / ".spiceinit", run / ".spiceinit")
+        (run / "deck.sp").write_text(text)
+        log = open(run / "deck.log", "w")
+        running[name] = (subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run, env=env,
                                           stdout=log, stderr=subprocess.STDOUT), log)
     deadline = time.monotonic() + limit_s
     for name, (process, log) in running.items():
@@ -63,11 +91,11 @@ def run_ngspice(folder, decks, limit_s):
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     outputs = {}
     for name, (process, _) in running.items():
-        text = (folder / f"{name}.log").read_text()
+        text = (folder / name / "deck.log").read_text()
         failed = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
         if process.returncode != 0 or failed:
             reason = failed[0].strip() if failed else f"exit {process.returncode}"
-            raise BenchError(f"{name}: ngspice failed ({reason}), see {name}.log")
+            raise BenchError(f"{name}: ngspice failed ({reason}), see {name}/deck.log")
         outputs[name] = text
     return outputs, cpu
 
@@ -90,284 +118,270 @@ def figures(stdout, names):
     return found
 
 
-# DECK PIECES
-
-def preamble(env, title, reltol):
-    return f"""* {title}
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-.include {ROOT}/spice/crest_adc.spice
-.options method=gear reltol={reltol}
-.param vdd={env['SIGNOFF_VDD']} vddd={env['SIGNOFF_VDDD']}
-
-* SUPPLIES AND REFERENCES
-VDD VDD 0 {{vdd}}
-VDDD VDDD 0 {{vddd}}
-VRP VRPS 0 0.8
-RRP VRPS VREFP 10
-VRN VRNS 0 0.4
-RRN VRNS VREFN 10
-VCM VCMS 0 {VCM}
-RCM VCMS VCM 10
-IBIAS 0 IBIAS 20u
-
-* CLOCK
-* 40 MHz, 100 ps edges through 50 ohm; its first rise is at 2 ns
-VCK CKS 0 pulse(0 {{vddd}} 2n 100p 100p 12.4n 25n)
-RCK CKS CLK 50
-"""
-
-
-def logic_source(name, node, changes):
+def logic_source(name, changes):
     """A control line from a PWL source through 50 ohm, 100 ps edges.
     changes: list of (time_ns, level 0 or 1) in order, starting at 0 ns."""
-    points = []
     level = changes[0][1]
-    points.append(f"0 {{{level}*vddd}}")
+    points = [f"0 {{{level}*vddd}}"]
     for time_ns, new in changes[1:]:
         if new == level:
             continue
+        time_ns += LINE_DELAY_NS
         points.append(f"{time_ns:.3f}n {{{level}*vddd}}")
         points.append(f"{time_ns + 0.1:.3f}n {{{new}*vddd}}")
         level = new
-    return f"V{name} {name}S 0 pwl({' '.join(points)})\nR{name} {name}S {node} 50\n"
+    return f"V{name} {name}S 0 pwl({' '.join(points)})\nR{name} {name}S {name} 50\n"
 
 
-def level_bits(index, negative):
-    return [(index >> bit) & 1 for bit in range(3)] + [int(negative)]
+def level_code(level):
+    """Level DAC code: VCALP - VCALN = (code - 16)/16 Vref."""
+    code = 16 + level
+    if not 1 <= code <= 31:
+        raise BenchError(f"level {level} outside the DAC")
+    return code
+
+
+def bus_sources(prefix, width, changes):
+    """One logic_source a bit of a code bus, bit width-1 first."""
+    return "".join(logic_source(f"{prefix}{bit}", [(t, (code >> bit) & 1) for t, code in changes])
+                   for bit in reversed(range(width)))
+
+
+def rise(period):
+    return FIRST_RISE_NS + PERIOD_NS * period
+
+
+def fall(period):
+    return rise(period) + HALF_NS
 
 
 # SELF-MEASUREMENT FITS
 
-def fit_deck(env, cell, position, load):
-    odd = position % 2 == 1
-    phases = ("P1 P1E P2 LC1 G1 G2", "P2 P2E P1 LC2 G2 G1")
-    own, other = phases if odd else phases[::-1]
-    ps = own.split()[0]
-    # Conversion n samples in the phase that ends at 2 + 12.5 (2n + 1) ns for an
-    # odd stage (P1 is high while CLK is high) and half a period later for an
-    # even one. Each level gets a zero-input conversion and a both-paths one.
-    first = 4
-    offset = 0.0 if odd else HALF_NS
-    plan = []
-    for negative in (False, True):
-        for index in range(len(LEVELS)):
-            plan.append((index, negative, "zero"))
-            plan.append((index, negative, "both"))
-    lines = [preamble(env, f"self-measurement of {cell}", "1e-4")]
-    lines.append(f"XCK VDDD 0 CLK P1 P1E P2 P2E LC1 LC2 clkgen\n")
-    lines.append("XBI VDD 0 IBIAS VCMI IB1 IB2 IB3 IB4 IB5 IB6 IB7 P1 P2 VCM G1 G2 bias\n")
-    lines.append(f"XLD VDD 0 VREFP VREFN P1 P2 {ps} ENL L0 L1 L2 LS SH0 SH1 SH2 T20 T12 T16 T24 T08 "
-                 "VCALP VCALN FHP FHN FMP FMN FLP FLN ladder\n")
-    lines.append("VINP INPS 0 0.6\nRINP INPS INP 50\nVINN INNS 0 0.6\nRINN INNS INN 50\n")
-    lines.append(f"XDUT VDD VDDD 0 INP INN RP RN VREFP VREFN VCM VCMI IB{position} T20 T12 VCALP VCALN "
-                 f"{own} CIN CZ CDAC DH DL {cell}\n")
-    lines.append(f"XLOAD VDD VDDD 0 RP RN LP LN VREFP VREFN VCM VCMI IB{position + 1} T20 T12 VCALP VCALN "
-                 f"{other} 0 0 0 LDH LDL {load}\n")
-    lines.append("XDL1 DHL DH VDDD 0 sg13g2_inv_1\nXDL2 DLL DL VDDD 0 sg13g2_inv_1\n")
-    for node in ("SH0", "SH1", "SH2"):
-        lines.append(logic_source(node, node, [(0, 0)]))
-    lines.append(logic_source("ENL", "ENL", [(0, 1)]))
-    lines.append(logic_source("CDAC", "CDAC", [(0, 1)]))
+def fit_plan():
+    """Level codes of the fit and the conversions that each stage makes of them.
+    Every fitted stage keeps its input and its sub-DAC on a ladder of its own,
+    so a conversion samples the ladder's value and its sub-DAC takes the value
+    of the next phase. Each level takes two periods of its stage: the idle code
+    while the stage samples (zero input, level on the sub-DAC), then the level
+    through the next conversion (both paths). Stage 2 runs half a period after
+    the odd stages.
+    Returns, for each cell, its code changes (time in ns, level) and its
+    conversions (sampling-phase start in ns, level, step), and the end in ns."""
+    codes, plan = {}, {}
+    for cell, instance, _ in FITS:
+        start = rise(FIT_WARMUP) + (HALF_NS if instance == "xs2" else 0)
+        codes[cell], plan[cell] = [], []
+        for level in LEVELS:
+            codes[cell] += [(start, 0), (start + HALF_NS, level)]
+            plan[cell] += [(start, level, "zero"), (start + PERIOD_NS, level, "both")]
+            start += 2 * PERIOD_NS
+    return codes, plan, rise(FIT_WARMUP) + 2 * PERIOD_NS * len(LEVELS) + HALF_NS
 
-    # Controls change in the middle of the amplify phase, where the input
-    # selection is idle; the ladder registers the level when sampling starts.
-    zero, both, bits = [(0, 0)], [(0, 0)], [[(0, 0)] for _ in range(4)]
-    samples = []
-    for n, (index, negative, step) in enumerate(plan):
-        conversion = first + n
-        start = 2 + offset + PERIOD_NS * conversion
-        change = start - HALF_NS / 2
-        zero.append((change, int(step == "zero")))
-        both.append((change, int(step == "both")))
-        for bit, value in enumerate(level_bits(index, negative)):
-            bits[bit].append((change, value))
-        samples.append((start + PERIOD_NS - 0.3, index, negative, step))
-    lines.append(logic_source("CZ", "CZ", zero))
-    lines.append(logic_source("CIN", "CIN", both))
-    for bit, name in enumerate(("L0", "L1", "L2", "LS")):
-        lines.append(logic_source(name, name, bits[bit]))
-    stop = samples[-1][0] + 2
-    preset = {"vcmi": 0.549, "vrefp": 0.8, "vrefn": 0.4, "vcm": VCM, "rp": VCM, "rn": VCM, "lp": VCM, "ln": VCM}
-    for instance in ("xdut", "xload"):
-        ota = f"{instance}.x1.xa"
+
+LADDERS = {"stage1": "LA", "stage2": "LB", "stage3": "LC"}
+CAL_NODES = {"stage1": "vcala", "stage2": "vcalb", "stage3": "vcalc"}
+
+
+def fit_deck(env):
+    codes, plan, stop = fit_plan()
+    controls = "".join(bus_sources(LADDERS[cell], 5, [(0, 16)] + [(t, level_code(level)) for t, level in changes])
+                       for cell, changes in codes.items())
+    stop += 2
+    state_at = rise(int(stop // PERIOD_NS) - 1) - 2
+    preset = {"vcmi": 0.549, "vrefp": 0.8, "vrefn": 0.4, "vcm": VCM}
+    for k in range(1, 5):
+        preset.update({f"r{k}p": VCM, f"r{k}n": VCM})
+        ota = f"xs{k}.x1.xa"
         preset.update({f"{ota}.cmc": 0.635, f"{ota}.vbn": 0.635, f"{ota}.rb": 0.635,
                        f"{ota}.ap": VCM, f"{ota}.an": VCM})
-    lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in preset.items()) + "\n")
-    lines.append(f"""
-.control
-set num_threads=1
-save v(rp) v(rn) v(vcalp) v(vcaln) v(vrefp) v(vrefn)
-tran 100p {stop:.1f}n uic
-linearize
-set wr_singlescale
-set wr_vecnames
-wrdata fit_{cell}.txt v(rp) v(rn) v(vcalp) v(vcaln) v(vrefp) v(vrefn)
-.endc
-.end
-""")
-    return "".join(lines), samples
+    state_nodes = list(SHARED_STATE) + [f"xs{k}.x1.xa.{node}" for k in range(1, 5) for node in OTA_STATE]
+    state = "\n".join(f"meas tran state_{n.replace('.', '_')} find v({n}) at={state_at:.3f}n"
+                      for n in state_nodes)
+    state += "\n" + "\n".join(f'echo "state {n} = $&state_{n.replace(".", "_")}"' for n in state_nodes)
+    saves = " ".join(["v(r1p) v(r1n) v(r2p) v(r2n) v(r3p) v(r3n) v(vrefp) v(vrefn) v(p1e) v(p2e)"]
+                     + [f"v({node}p) v({node}n)" for node in CAL_NODES.values()])
+    state_saves = " ".join(f"v({n})" for n in state_nodes if n not in ("vrefp", "vrefn"))
+    text = fill("adc_fit.sp", {
+        "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
+        "VDD": env["SIGNOFF_VDD"], "VDDD": env["SIGNOFF_VDDD"],
+        "CONTROLS": controls, "PRESET": " ".join(f"v({n})={v}" for n, v in preset.items()),
+        "SAVES": saves, "STATESAVES": state_saves, "STOP": f"{stop:.1f}", "STATE": state})
+    return text, plan, state_nodes, saves
 
 
-def fit_points(env, folder, cell, position, load):
-    """Level and residue of each fit conversion, in units of Vref, read from
-    the fit deck's table; saved beside it for the plots."""
-    _, samples = fit_deck(env, cell, position, load)
-    table = pipeline.read_table(folder / f"fit_{cell}.txt",
-                                ["time", "v(rp)", "v(rn)", "v(vcalp)", "v(vcaln)", "v(vrefp)", "v(vrefn)"])
-    instants = np.array([sample[0] for sample in samples]) * 1e-9
-    at = {name: pipeline.sample(table["time"], table[name], instants) for name in table if name != "time"}
-    vref = at["v(vrefp)"] - at["v(vrefn)"]
-    level = (at["v(vcalp)"] - at["v(vcaln)"]) / vref
-    residue = (at["v(rp)"] - at["v(rn)"]) / vref
-    zero = np.array([sample[3] == "zero" for sample in samples])
-    np.savetxt(folder / f"fit_{cell}_points.txt", np.column_stack([level, residue, zero]), fmt="%.7g",
-               header="level residue zero_input")
-    return level, residue, zero
+def phase_edges(table, vddd):
+    """Falls of P1E and P2E: the ends of the odd and the even stages' sampling
+    phases."""
+    t = table["time"]
+    return (pipeline.crossings(t, table["v(p1e)"], vddd / 2, falling=True),
+            pipeline.crossings(t, table["v(p2e)"], vddd / 2, falling=True))
+
+
+def next_edge(edges, after_ns):
+    later = edges[edges > after_ns * 1e-9]
+    if later.size == 0:
+        raise BenchError(f"no phase edge after {after_ns:.1f} ns")
+    return later[0]
+
+
+def fit_points(folder, plan, saves, vddd):
+    """Level and residue of each fit conversion of each cell, in units of Vref,
+    both read 0.3 ns before the stage's amplify phase ends."""
+    table = pipeline.read_table(folder / "fit" / "fit.txt", ["time"] + saves.split())
+    t = table["time"]
+    p1e, p2e = phase_edges(table, vddd)
+    points, vrefs = {}, []
+    for cell, instance, _ in FITS:
+        index = instance[-1]
+        own, other = (p2e, p1e) if instance == "xs2" else (p1e, p2e)
+        sampled = np.array([next_edge(own, start) for start, _, _ in plan[cell]])
+        read = np.array([next_edge(other, s * 1e9) for s in sampled]) - 0.3e-9
+        vref = pipeline.sample(t, table["v(vrefp)"], read) - pipeline.sample(t, table["v(vrefn)"], read)
+        cal = CAL_NODES[cell]
+        level = (pipeline.sample(t, table[f"v({cal}p)"], read) - pipeline.sample(t, table[f"v({cal}n)"], read)) / vref
+        residue = (pipeline.sample(t, table[f"v(r{index}p)"], read)
+                   - pipeline.sample(t, table[f"v(r{index}n)"], read)) / vref
+        zero = np.array([step == "zero" for _, _, step in plan[cell]])
+        np.savetxt(folder / f"fit_{cell}_points.txt", np.column_stack([level, residue, zero]), fmt="%.7g",
+                   header="level residue zero_input")
+        points[cell] = (level, residue, zero)
+        vrefs.extend(vref)
+    return points, float(np.mean(vrefs))
 
 
 def fit_stages(env, folder):
-    decks = {f"fit_{cell}": fit_deck(env, cell, position, load)[0] for cell, position, load, _ in FITS}
-    _, cpu = run_ngspice(folder, decks, 3600)
-    fits = {}
-    for cell, position, load, cubic in FITS:
-        level, residue, zero = fit_points(env, folder, cell, position, load)
-        fits[cell] = pipeline.fit_stage(level[zero], residue[zero], residue[~zero], cubic)
-    return fits, cpu
+    text, plan, state_nodes, saves = fit_deck(env)
+    outputs, cpu = run_ngspice(folder, {"fit": text}, 3600)
+    found = figures(outputs["fit"], [f"state {n}" for n in state_nodes])
+    state = {n: found[f"state {n}"] for n in state_nodes}
+    points, vref = fit_points(folder, plan, saves, float(env["SIGNOFF_VDDD"]))
+    fits, largest = {}, 0.0
+    for cell, _, cubic in FITS:
+        level, residue, zero = points[cell]
+        fits[cell] = pipeline.fit_stage(level[zero], residue[zero], level[~zero], residue[~zero], cubic)
+        largest = max(largest, float(np.max(np.abs(residue))))
+    return fits, state, vref, largest, cpu
 
 
 # WHOLE CONVERTER
-
-def initial_state():
-    """Slow nodes preset to their running values, so that the converter is
-    settled after a few conversions: each OTA's CMFB control and reference at
-    VBN, its refresh plates and outputs at VCM, and VCMI. The operating point
-    itself has no unique solution with the latches and the switched CMFB."""
-    nodes = {"xadc.vcmi": 0.549, "vrefp": 0.8, "vrefn": 0.4, "vcm": VCM}
-    for k in range(1, 8):
-        ota = f"xadc.xs{k}.x1.xa"
-        nodes.update({f"{ota}.cmc": 0.635, f"{ota}.vbn": 0.635, f"{ota}.rb": 0.635,
-                      f"{ota}.ap": VCM, f"{ota}.an": VCM, f"xadc.r{k}p": VCM, f"xadc.r{k}n": VCM})
-    return nodes
-
 
 def ramp_value(index):
     return RAMP_SPAN * 0.4 * (2 * index / (CONVERSIONS - 1) - 1)
 
 
-def ramp_deck(env, chunk):
-    first = chunk * CHUNK
-    t_drop = 2 + PERIOD_NS * 2 - HALF_NS / 2
-    t_start = 2 + PERIOD_NS * WARMUP
-    t_end = t_start + PERIOD_NS * CHUNK
-    t_stop = t_end + PERIOD_NS * LATENCY
-    # The default tolerance halves the cost of the largest run
-    lines = [preamble(env, f"whole converter, ramp conversions {first} to {first + CHUNK - 1}", "1e-3")]
-    # the chunk's part of one linear ramp, from its first to its last sampling
-    # instant (P1E falls about 0.2 ns before the clock does), held outside
-    t0 = t_start + HALF_NS - 0.2
-    t1 = t0 + PERIOD_NS * (CHUNK - 1)
-    low, high = ramp_value(first), ramp_value(first + CHUNK - 1)
+def ramp_preset(state):
+    preset = {f"v({n})": state[n] for n in SHARED_STATE}
+    for k in range(1, STAGES + 1):
+        source = STATE_SOURCE[k]
+        for node in OTA_STATE:
+            preset[f"v(xadc.xs{k}.x1.xa.{node})"] = state[f"{source}.x1.xa.{node}"]
+        preset[f"v(xadc.r{k}p)"] = VCM
+        preset[f"v(xadc.r{k}n)"] = VCM
+    preset["v(xadc.vcmi)"] = preset.pop("v(vcmi)")
+    for node in ("t20", "t12", "t16", "t24", "t08"):
+        preset[f"v(xadc.{node})"] = preset.pop(f"v({node})")
+    return " ".join(f"{node}={value:.5f}" for node, value in preset.items())
+
+
+def ramp_deck(env, first, count, state):
+    t0 = fall(WARMUP) - 0.2            # first sampling instant, near the fall of P1E
+    t1 = t0 + PERIOD_NS * (count - 1)
+    stop = t1 + 7 * HALF_NS + 2.5
+    low, high = ramp_value(first), ramp_value(first + count - 1)
+    source = []
     for node, sign in (("INPS", 1), ("INNS", -1)):
         a, b = VCM + sign * low / 2, VCM + sign * high / 2
-        lines.append(f"V{node[:3]} {node} 0 pwl(0 {a:.6f} {t0:.3f}n {a:.6f} {t1:.3f}n {b:.6f} {t_stop:.1f}n {b:.6f})\n")
-    lines.append("RINP INPS INP 50\nRINN INNS INN 50\n")
-    outputs = " ".join(f"D{k}H D{k}L" for k in range(1, 8))
-    lines.append("XADC VDD VDDD 0 INP INN VREFP VREFN VCM IBIAS CLK CEN CS2 CS1 CS0 CP1 CP0 "
-                 f"CL3 CL2 CL1 CL0 CH2 CH1 CH0 {outputs} F2 F1 F0 crest_adc\n")
-    for index, node in enumerate(outputs.split() + ["F2", "F1", "F0"]):
-        lines.append(f"XLO{index} LO{index} {node} VDDD 0 sg13g2_inv_1\n")
-    # Calibration mode with the largest level selected, then CAL_EN falls so
-    # that the threshold taps are seen across the change.
-    lines.append(logic_source("CEN", "CEN", [(0, 1), (t_drop, 0)]))
-    for node, value in (("CS2", 0), ("CS1", 0), ("CS0", 1), ("CP1", 1), ("CP0", 1),
-                        ("CL3", 0), ("CL2", 1), ("CL1", 0), ("CL0", 0),
-                        ("CH2", 0), ("CH1", 0), ("CH0", 0)):
-        lines.append(logic_source(node, node, [(0, value)]))
-    preset = " ".join(f"v({node})={value}" for node, value in initial_state().items())
-    lines.append(f".ic {preset}\n")
-    saves = " ".join(f"v({n.lower()})" for n in outputs.split() + ["F2", "F1", "F0"])
-    lines.append(f"""
-.control
-set num_threads=1
-save {saves} v(xadc.p1e) v(inps) v(inns) v(vrefp) v(vrefn) v(xadc.t20) v(xadc.t12) v(xadc.t16) vdd#branch vddd#branch vrp#branch vrn#branch vcm#branch v(ibias)
-tran 100p {t_stop:.1f}n uic
-meas tran idd avg vdd#branch from={t_start:.1f}n to={t_end:.1f}n
-meas tran iddd avg vddd#branch from={t_start:.1f}n to={t_end:.1f}n
-meas tran irp avg vrp#branch from={t_start:.1f}n to={t_end:.1f}n
-meas tran irn avg vrn#branch from={t_start:.1f}n to={t_end:.1f}n
-meas tran icm avg vcm#branch from={t_start:.1f}n to={t_end:.1f}n
-meas tran vib avg v(ibias) from={t_start:.1f}n to={t_end:.1f}n
-let power = -(idd*{env['SIGNOFF_VDD']} + iddd*{env['SIGNOFF_VDDD']} + irp*0.8 + irn*0.4 + icm*{VCM}) + vib*20u
-echo "power_w = $&power"
-linearize
-set wr_singlescale
-set wr_vecnames
-wrdata ramp_{chunk}.txt {saves} v(xadc.p1e) v(inps) v(inns) v(vrefp) v(vrefn) v(xadc.t20) v(xadc.t12) v(xadc.t16)
-.endc
-.end
-""")
-    return "".join(lines), t_drop, t_start
+        source.append(f"V{node[:3]} {node} 0 pwl(0 {a:.6f} {t0:.3f}n {a:.6f} {t1:.3f}n {b:.6f} "
+                      f"{stop:.1f}n {b:.6f})")
+    outputs = [f"D{k}{side}" for k in range(1, STAGES + 1) for side in "HL"] + ["F2", "F1", "F0"]
+    loads = "\n".join(f"XLO{i} LO{i} {node} VDDD 0 sg13g2_inv_1" for i, node in enumerate(outputs))
+    drop = rise(1)
+    controls = [logic_source(f"{name}{k}", [(0, 0)]) for name in ("CI", "CD") for k in range(1, 8)]
+    controls.append(logic_source("CF", [(0, 0)]))
+    controls.append(bus_sources("CL", 5, [(0, 31), (drop, 16)]))
+    controls.append(bus_sources("CH", 3, [(0, 3), (drop, 0)]))
+    saves = " ".join([f"v({n.lower()})" for n in outputs]
+                     + [f"v(xadc.r{k}{side})" for k in range(1, STAGES + 1) for side in "pn"]
+                     + ["v(xadc.p1e)", "v(xadc.p2e)", "v(inp)", "v(inn)", "v(vrefp)", "v(vrefn)",
+                        "v(xadc.t20)", "v(xadc.t12)", "v(xadc.t16)"])
+    text = fill("adc_ramp.sp", {
+        "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
+        "VDD": env["SIGNOFF_VDD"], "VDDD": env["SIGNOFF_VDDD"], "FIRST": first, "LAST": first + count - 1,
+        "INPUT": "\n".join(source), "LOADS": loads, "CONTROLS": "".join(controls),
+        "PRESET": ramp_preset(state), "SAVES": saves, "STOP": f"{stop:.1f}",
+        "FROM": f"{t0:.1f}", "TO": f"{t1:.1f}"})
+    return text, outputs, saves
 
 
-def read_chunk(env, folder, chunk, t_drop, t_start):
-    names = [f"v(d{k}{side})" for k in range(1, 8) for side in "hl"] + ["v(f2)", "v(f1)", "v(f0)"]
-    other = ["v(xadc.p1e)", "v(inps)", "v(inns)", "v(vrefp)", "v(vrefn)", "v(xadc.t20)", "v(xadc.t12)", "v(xadc.t16)"]
-    table = pipeline.read_table(folder / f"ramp_{chunk}.txt", ["time"] + names + other)
+def read_chunk(env, folder, name, count, outputs, saves):
+    names = ["time"] + saves.split()
+    table = pipeline.read_table(folder / name / "ramp.txt", names)
     t = table["time"]
     vddd = float(env["SIGNOFF_VDDD"])
 
-    # sampling instants: the falls of P1E from the chunk's first ramp conversion on
-    falls = pipeline.crossings(t, table["v(xadc.p1e)"], vddd / 2, falling=True)
-    falls = falls[falls > (t_start - 1) * 1e-9][:CHUNK]
-    if falls.size != CHUNK:
-        raise BenchError(f"chunk {chunk}: found {falls.size} sampling instants, expected {CHUNK}")
+    # sampling instants: falls of P1E from the chunk's first ramp conversion on
+    p1e = pipeline.crossings(t, table["v(xadc.p1e)"], vddd / 2, falling=True)
+    p2e = pipeline.crossings(t, table["v(xadc.p2e)"], vddd / 2, falling=True)
+    falls = p1e[p1e > (fall(WARMUP) - 2) * 1e-9][:count]
+    if falls.size != count:
+        raise BenchError(f"{name}: found {falls.size} sampling instants, expected {count}")
 
-    # stage k holds its decision through half-period k after the sample; the
-    # flash holds from the fall of P2E after stage 7 until its next decision
-    def bits(name, at):
-        return (pipeline.sample(t, table[name], at) > vddd / 2).astype(int)
-    codes = np.column_stack([
-        pipeline.stage_code(bits(f"v(d{k}h)", falls + ((k - 1) * HALF_NS + 7) * 1e-9),
-                            bits(f"v(d{k}l)", falls + ((k - 1) * HALF_NS + 7) * 1e-9))
-        for k in range(1, 8)])
-    flash_at = falls + (7 * HALF_NS + 6) * 1e-9
-    flash = np.column_stack([bits(name, flash_at) for name in ("v(f0)", "v(f1)", "v(f2)")])
-    vin = pipeline.sample(t, table["v(inps)"], falls) - pipeline.sample(t, table["v(inns)"], falls)
+    # stage k samples its input at the k-th phase end after the converter's
+    # sampling instant and holds its decision for the next period
+    instants = [falls]
+    for k in range(2, STAGES + 2):
+        edges = p2e if k % 2 == 0 else p1e
+        instants.append(np.array([next_edge(edges, s * 1e9 + 1) for s in instants[-1]]))
+
+    def bits(node, at):
+        return (pipeline.sample(t, table[f"v({node})"], at) > vddd / 2).astype(int)
+
+    codes = np.column_stack([pipeline.stage_code(bits(f"d{k}h", instants[k - 1] + 7e-9),
+                                                 bits(f"d{k}l", instants[k - 1] + 7e-9))
+                             for k in range(1, STAGES + 1)])
+    flash = np.column_stack([bits(node, instants[STAGES] + 2e-9) for node in ("f0", "f1", "f2")])
     vref = pipeline.sample(t, table["v(vrefp)"], falls) - pipeline.sample(t, table["v(vrefn)"], falls)
+    vin = pipeline.sample(t, table["v(inp)"], falls) - pipeline.sample(t, table["v(inn)"], falls)
 
-    # threshold taps across the CAL_EN fall
-    before = (t_drop - 10) * 1e-9
-    window = (t > t_drop * 1e-9) & (t < (t_drop + 60) * 1e-9)
-    step = max(np.max(np.abs(table[tap][window] - pipeline.sample(t, table[tap], [before])[0]))
-               for tap in ("v(xadc.t20)", "v(xadc.t12)", "v(xadc.t16)"))
-    return falls, codes, flash, vin, vref, step
+    # each residue where the next stage samples it, as a difference and a common mode
+    residues, modes = [], []
+    for k in range(1, STAGES + 1):
+        at = instants[k] - 0.02e-9
+        p = pipeline.sample(t, table[f"v(xadc.r{k}p)"], at)
+        n = pipeline.sample(t, table[f"v(xadc.r{k}n)"], at)
+        residues.append((p - n) / np.mean(vref))
+        modes.append((p + n) / 2)
+
+    # threshold taps at the decisions after calibration ended, against the last
+    taps = []
+    for node in ("v(xadc.t20)", "v(xadc.t12)", "v(xadc.t16)"):
+        values = pipeline.sample(t, table[node], instants[0] - 0.4e-9)
+        taps.append(np.max(np.abs(values - values[-1])))
+    return {"vin": vin, "vref": vref, "codes": codes, "flash": flash, "residues": residues,
+            "modes": modes, "tap_step": max(taps)}
 
 
-def ramp(env, folder, coefficients):
-    decks, timing = {}, {}
-    for chunk in range(CONVERSIONS // CHUNK):
-        decks[f"ramp_{chunk}"], t_drop, t_start = ramp_deck(env, chunk)
-        timing[chunk] = (t_drop, t_start)
-    outputs, cpu = run_ngspice(folder, decks, 3 * 3600)
-    power = np.mean([figures(outputs[f"ramp_{chunk}"], ["power_w"])["power_w"] for chunk in timing])
-    parts = [read_chunk(env, folder, chunk, *timing[chunk]) for chunk in sorted(timing)]
-    falls = np.concatenate([part[0] for part in parts])
-    codes = np.vstack([part[1] for part in parts])
-    flash = np.vstack([part[2] for part in parts])
-    vin = np.concatenate([part[3] for part in parts])
-    vref = float(np.mean(np.concatenate([part[4] for part in parts])))
-    step = max(part[5] for part in parts)
-
-    last = pipeline.flash_residue(flash)
-    words = pipeline.dout(pipeline.correct(codes, last, coefficients))
-    error = pipeline.error_lsb(words, vin, vref)
-    ideal = [{"g": 2.0, "alpha1": 1.0, "alpha3": 0.0}] * 7
-    raw = pipeline.error_lsb(pipeline.dout(pipeline.correct(codes, last, ideal)), vin, vref)
-    columns = np.column_stack([vin, codes, flash, words, error])
-    np.savetxt(folder / "ramp_result.txt", columns, fmt="%.6g",
-               header="vin d1 d2 d3 d4 d5 d6 d7 f0 f1 f2 word error_lsb")
-    return {"err": error, "raw": raw, "power": power, "tap_step": step, "cpu": cpu}
+def ramp(env, folder, state):
+    decks, layout, first = {}, {}, 0
+    for index, count in enumerate(CHUNKS):
+        name = f"ramp_{index}"
+        decks[name], outputs, saves = ramp_deck(env, first, count, state)
+        layout[name] = (count, outputs, saves)
+        first += count
+    if first != CONVERSIONS:
+        raise BenchError(f"chunks hold {first} conversions, not {CONVERSIONS}")
+    runs, cpu = run_ngspice(folder, decks, 3 * 3600)
+    power = np.mean([figures(runs[name], ["power_w"])["power_w"] for name in decks])
+    parts = [read_chunk(env, folder, name, *layout[name]) for name in decks]
+    joined = {key: np.concatenate([part[key] for part in parts]) for key in ("vin", "vref")}
+    joined["codes"] = np.vstack([part["codes"] for part in parts])
+    joined["flash"] = np.vstack([part["flash"] for part in parts])
+    joined["residues"] = [np.concatenate([part["residues"][k] for part in parts]) for k in range(STAGES)]
+    joined["modes"] = [np.concatenate([part["modes"][k] for part in parts]) for k in range(STAGES)]
+    joined["tap_step"] = max(part["tap_step"] for part in parts)
+    joined["power"] = power
+    joined["cpu"] = cpu
+    return joined
 
 
 def main():
@@ -377,19 +391,49 @@ def main():
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     shutil.copy(kit, folder / ".spiceinit")
 
-    fits, fit_cpu = fit_stages(env, folder)
+    fits, state, fit_vref, largest, fit_cpu = fit_stages(env, folder)
     for cell, fit in fits.items():
         for key in ("g", "alpha1", "alpha3"):
             print(f"{cell}_{key} = {fit[key]:.6f}")
+    print(f"fit_residue_max_vref = {largest:.4f}")
     print(f"fit_cpu_s = {fit_cpu:.1f}")
     per_stage = [fits["stage1"], fits["stage2"]] + [fits["stage3"]] * 5
 
-    result = ramp(env, folder, per_stage)
-    print(f"err_lsb_max = {np.max(np.abs(result['err'])):.3f}")
-    print(f"err_lsb_worst = {pipeline.worst(result['err']):.3f}")
-    print(f"err_lsb_uncalibrated = {np.max(np.abs(result['raw'])):.3f}")
+    result = ramp(env, folder, state)
+    vref = float(np.mean(result["vref"]))
+    vin = result["vin"]
+    last = pipeline.flash_residue(result["flash"])
+    words = pipeline.dout(pipeline.correct(result["codes"], last, per_stage))
+    error = pipeline.error_lsb(words, vin, vref)
+    ideal = [{"g": 2.0, "alpha1": 1.0, "alpha3": 0.0}] * STAGES
+    raw = pipeline.error_lsb(pipeline.dout(pipeline.correct(result["codes"], last, ideal)), vin, vref)
+
+    # each stage against its own coefficients, referred to the input
+    gain, stage_errors = 1.0, []
+    inputs = [vin / vref] + result["residues"][:-1]
+    for k in range(STAGES):
+        errors = pipeline.stage_error_lsb(inputs[k], result["residues"][k], result["codes"][:, k],
+                                          per_stage[k], gain)
+        stage_errors.append(float(np.max(np.abs(errors))))
+        gain *= per_stage[k]["g"]
+    columns = np.column_stack([vin, result["codes"], result["flash"], words, error]
+                              + result["residues"] + result["modes"])
+    header = ("vin d1 d2 d3 d4 d5 d6 d7 f0 f1 f2 word error_lsb "
+              + " ".join(f"r{k}" for k in range(1, 8)) + " " + " ".join(f"cm{k}" for k in range(1, 8)))
+    np.savetxt(folder / "ramp_result.txt", columns, fmt="%.6g", header=header)
+
+    print(f"err_lsb_max = {np.max(np.abs(error)):.3f}")
+    print(f"err_lsb_worst = {pipeline.worst(error):.3f}")
+    print(f"err_lsb_uncalibrated = {np.max(np.abs(raw)):.3f}")
+    for k, value in enumerate(stage_errors, start=1):
+        print(f"stage{k}_error_lsb = {value:.3f}")
+    print(f"stage_error_lsb = {max(stage_errors):.3f}")
+    for k, mode in enumerate(result["modes"], start=1):
+        print(f"cm_r{k}_mv = {1e3 * np.mean(mode):.1f}")
+    print(f"cm_err_mv = {max(abs(1e3 * (np.mean(m) - VCM)) for m in result['modes']):.1f}")
+    print(f"vref_shift_mv = {1e3 * (vref - fit_vref):.3f}")
+    print(f"tap_step_mv = {1e3 * result['tap_step']:.3f}")
     print(f"power_mw = {result['power'] * 1e3:.3f}")
-    print(f"tap_step_mv = {result['tap_step'] * 1e3:.3f}")
     print(f"ramp_cpu_s = {result['cpu']:.1f}")
     print(f"cpu_s = {fit_cpu + result['cpu']:.1f}")
 

@@ -86,35 +86,60 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def stage_error_lsb(vin, residue, codes, coefficient, gain_before):
+    """How far a stage's residue lies from what its input, its decision and its
+    fitted coefficients say, by its own correction (r + alpha3 r^3 + alpha1 D)/g
+    against its input, divided by the gain of the stages before it and given in
+    9-bit LSB. The mean is removed, because a stage offset is a converter offset.
+    Input and residue are in units of Vref."""
+    vin = _array("stage input", vin)
+    residue = _array("stage residue", residue, vin.size)
+    codes = _array("stage decisions", codes, vin.size)
+    if not np.isin(codes, (-1, 0, 1)).all():
+        raise InputError("stage decisions must be -1, 0 or 1")
+    for key in ("g", "alpha1", "alpha3"):
+        if key not in coefficient or not math.isfinite(coefficient[key]):
+            raise InputError(f"coefficient {key} missing")
+    if coefficient["g"] <= 0 or not (math.isfinite(gain_before) and gain_before > 0):
+        raise InputError("gains must be positive")
+    c = coefficient
+    estimate = (residue + c["alpha3"] * residue**3 + c["alpha1"] * codes) / c["g"]
+    error = (estimate - vin) / gain_before * LSB_PER_VREF
+    return error - np.mean(error)
+
+
 # SELF-MEASUREMENT FIT
 
-def fit_stage(level, residue_dac, residue_both, cubic):
+def fit_stage(level_dac, residue_dac, level_both, residue_both, cubic):
     """Least-squares form of the two LMS loops of the modified self-measurement,
-    equations (6) and (9) of "A Calibration Technique for Pipelined ADCs Using Self-Measurement and Histogram-Based Test Methods",
-    section III-B, each with its own offset:
-        D_res + alpha3 D_res^3 + alpha1 D_cal + c1 = 0   (zero input, level on the sub-DAC)
+    equations (6) and (9) of "A Calibration Technique for Pipelined ADCs Using
+    Self-Measurement and Histogram-Based Test Methods", section III-B, each with
+    its own offset:
+        D_res + alpha3 D_res^3 + alpha1 D_cal + c1 = 0         (zero input, level on the sub-DAC)
         (g - alpha1) D_cal - D_res - alpha3 D_res^3 + c2 = 0   (level on both paths)
     All values are in units of Vref."""
-    level = _array("levels", level)
-    residue_dac = _array("residues with the level on the sub-DAC", residue_dac, level.size)
-    residue_both = _array("residues with the level on both paths", residue_both, level.size)
-    distinct = np.unique(np.round(level, 6))
+    level_dac = _array("levels on the sub-DAC", level_dac)
+    residue_dac = _array("residues with the level on the sub-DAC", residue_dac, level_dac.size)
+    level_both = _array("levels on both paths", level_both)
+    residue_both = _array("residues with the level on both paths", residue_both, level_both.size)
     needed = 4 if cubic else 3
-    if distinct.size < needed or not (level.min() < 0 < level.max()):
-        raise InputError(f"need {needed} distinct levels of both signs")
+    for level in (level_dac, level_both):
+        distinct = np.unique(np.round(level, 6))
+        if distinct.size < needed or not (level.min() < 0 < level.max()):
+            raise InputError(f"need {needed} distinct levels of both signs in each step")
 
-    ones = np.ones_like(level)
     if cubic:
-        matrix = np.column_stack([level, residue_dac**3, ones])
+        matrix = np.column_stack([level_dac, residue_dac**3, np.ones_like(level_dac)])
     else:
-        matrix = np.column_stack([level, ones])
+        matrix = np.column_stack([level_dac, np.ones_like(level_dac)])
     solution = np.linalg.lstsq(matrix, -residue_dac, rcond=None)[0]
     alpha1 = solution[0]
     alpha3 = solution[1] if cubic else 0.0
     c1 = solution[-1]
 
     target = residue_both + alpha3 * residue_both**3
-    slope, c2 = np.linalg.lstsq(np.column_stack([level, ones]), target, rcond=None)[0]
+    slope, c2 = np.linalg.lstsq(np.column_stack([level_both, np.ones_like(level_both)]), target,
+                                rcond=None)[0]
     return {"g": float(slope + alpha1), "alpha1": float(alpha1), "alpha3": float(alpha3),
             "c1": float(c1), "c2": float(c2)}
 

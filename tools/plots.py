@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 def self_measurement(run, out):
     data = np.loadtxt(run / "fit_stage1_points.txt")
     level, residue, zero = data[:, 0], data[:, 1], data[:, 2] > 0.5
-    fit = pipeline.fit_stage(level[zero], residue[zero], residue[~zero], cubic=True)
+    fit = pipeline.fit_stage(level[zero], residue[zero], level[~zero], residue[~zero], cubic=True)
     grid = np.linspace(-1, 1, 101)
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     axis.plot(level[zero], residue[zero], "o", label="zero input, level on the sub-DAC")
@@ -32,8 +32,10 @@ def self_measurement(run, out):
 
 
 def ramp_error(run, out):
+    with open(run / "ramp_result.txt") as handle:
+        names = handle.readline().lstrip("# ").split()
     data = np.loadtxt(run / "ramp_result.txt")
-    vin, error = data[:, 0], data[:, -1]
+    vin, error = data[:, names.index("vin")], data[:, names.index("error_lsb")]
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     axis.plot(vin * 1e3, error, ".-", lw=0.6)
     axis.axhline(3, color="red", lw=0.8)

@@ -1,0 +1,70 @@
+* whole converter, ramp conversions @FIRST@ to @LAST@
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/crest_adc.spice
+.options method=gear reltol=1e-3
+.param vdd=@VDD@ vddd=@VDDD@
+
+* SUPPLIES AND REFERENCES
+VDD VDD 0 {vdd}
+VDDD VDDD 0 {vddd}
+VRP VRPS 0 0.8
+RRP VRPS VREFP 10
+VRN VRNS 0 0.4
+RRN VRNS VREFN 10
+VCM VCMS 0 0.6
+RCM VCMS VCM 10
+IBIAS 0 IBIAS 20u
+
+* CLOCK
+* 40 MHz, 100 ps edges through 50 ohm; its first rise is at 2 ns
+VCK CKS 0 pulse(0 {vddd} 2n 100p 100p 12.4n 25n)
+RCK CKS CLK 50
+
+* INPUT
+* This chunk's part of one linear ramp, from its first to its last sampling
+* instant, held outside them
+@INPUT@
+RINP INPS INP 50
+RINN INNS INN 50
+
+* CONVERTER
+XADC VDD VDDD 0 INP INN VREFP VREFN VCM IBIAS CLK
++ CI1 CI2 CI3 CI4 CI5 CI6 CI7 CF CD1 CD2 CD3 CD4 CD5 CD6 CD7
++ CL4 CL3 CL2 CL1 CL0 CH2 CH1 CH0
++ D1H D1L D2H D2L D3H D3L D4H D4L D5H D5L D6H D6L D7H D7L F2 F1 F0 crest_adc
+@LOADS@
+
+* CALIBRATION LINES
+* Calibration ends in the first conversion: the last level (+15, code 31)
+* and shift (3) fall back to idle (code 16, shift 0) at the start of the
+* second sampling phase, so the threshold taps are seen across the change.
+@CONTROLS@
+
+* START
+* Slow nodes preset to the values that the fit run at this corner reached
+.ic @PRESET@
+
+.control
+set num_threads=1
+save @SAVES@ vdd#branch vddd#branch vrp#branch vrn#branch vcm#branch
+tran 400p @STOP@n uic
+if time[length(time)-1] < @STOP@n - 1n
+  echo adc_ramp: transient ended early
+  quit 1
+end
+meas tran idd avg vdd#branch from=@FROM@n to=@TO@n
+meas tran iddd avg vddd#branch from=@FROM@n to=@TO@n
+meas tran irp avg vrp#branch from=@FROM@n to=@TO@n
+meas tran irn avg vrn#branch from=@FROM@n to=@TO@n
+meas tran icm avg vcm#branch from=@FROM@n to=@TO@n
+meas tran vib avg v(ibias) from=@FROM@n to=@TO@n
+let power = -(idd*@VDD@ + iddd*@VDDD@ + irp*0.8 + irn*0.4 + icm*0.6) + vib*20u
+echo "power_w = $&power"
+linearize @SAVES@
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt @SAVES@
+rusage cputime
+.endc
+.end
