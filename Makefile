@@ -1,8 +1,9 @@
 CONFIG ?= signoff/crest_pipe.toml
 CORNER ?= tt
 BENCH ?= settle
+VINCM ?= 0.6
 
-.PHONY: help ramp ron sim test unit signoff pending clean
+.PHONY: help ramp ron cm sim test unit signoff pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -13,6 +14,11 @@ ramp: ## whole transistor converter through the 128-step ramp at CORNER
 ron: ## on-resistance and stress of every switch type (a recorded run, corners set in the deck)
 	mkdir -p build/ron && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/ron/
 	cd build/ron && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/switch_ron.sp | tee switch_ron.log
+
+cm: ## residue common mode of stages 1 to 4 at tt (a recorded run; VINCM sets the input common mode)
+	mkdir -p build/cm && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cm/
+	sed -e 's/^.param vincm=.*/.param vincm=$(VINCM)/' -e 's|\.\./spice/|$(CURDIR)/spice/|' benches/residue_cm.sp > build/cm/residue_cm.sp
+	cd build/cm && PDK=ihp-sg13g2 ngspice -b residue_cm.sp | grep -a '_mv =' | tee residue_cm.log
 
 sim: ## one bench (BENCH) at one corner (CORNER)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -29,12 +29,26 @@ XBI VDD 0 IBIAS VCMI IB1 IB2 IB3 IB4 IB5 IB6 IB7 P1 P2 VCM G1 G2 bias
 * LADDERS
 * Each fitted stage takes its levels from a ladder of its own, because the
 * engine calibrates one stage at a time and a level DAC shared by three
-* sampling stages did not settle within a phase.
+* sampling stages did not settle within a phase. The second and third
+* ladders have reference sources of their own, so that VREFP and VREFN carry
+* one ladder's current as in the converter.
 XLA VDD 0 VREFP VREFN LA4 LA3 LA2 LA1 LA0 0 0 0 T20 T12 T16 T24 T08 VCALAP VCALAN
 + FHAP FHAN FMAP FMAN FLAP FLAN ladder
-XLB VDD 0 VREFP VREFN LB4 LB3 LB2 LB1 LB0 0 0 0 TB20 TB12 TB16 TB24 TB08 VCALBP VCALBN
+VRPB VRPBS 0 0.8
+RRPB VRPBS VREFPB 10
+VRNB VRNBS 0 0.4
+RRNB VRNBS VREFNB 10
+XDRPB VREFPB 0 cap_cmim w=115u l=115u
+XDRNB VREFNB 0 cap_cmim w=115u l=115u
+XLB VDD 0 VREFPB VREFNB LB4 LB3 LB2 LB1 LB0 0 0 0 TB20 TB12 TB16 TB24 TB08 VCALBP VCALBN
 + FHBP FHBN FMBP FMBN FLBP FLBN ladder
-XLC VDD 0 VREFP VREFN LC4 LC3 LC2 LC1 LC0 0 0 0 TC20 TC12 TC16 TC24 TC08 VCALCP VCALCN
+VRPC VRPCS 0 0.8
+RRPC VRPCS VREFPC 10
+VRNC VRNCS 0 0.4
+RRNC VRNCS VREFNC 10
+XDRPC VREFPC 0 cap_cmim w=115u l=115u
+XDRNC VREFNC 0 cap_cmim w=115u l=115u
+XLC VDD 0 VREFPC VREFNC LC4 LC3 LC2 LC1 LC0 0 0 0 TC20 TC12 TC16 TC24 TC08 VCALCP VCALCN
 + FHCP FHCN FMCP FMCN FLCP FLCN ladder
 
 * INPUT AT ZERO
@@ -85,7 +99,6 @@ if time[length(time)-1] < @STOP@n - 1n
   quit 1
 end
 @STATE@
-linearize @SAVES@
 set wr_singlescale
 set wr_vecnames
 wrdata fit.txt @SAVES@

@@ -47,7 +47,7 @@ XADC VDD VDDD 0 INP INN VREFP VREFN VCM IBIAS CLK
 
 .control
 set num_threads=1
-save @SAVES@ vdd#branch vddd#branch vrp#branch vrn#branch vcm#branch
+save @SAVES@ v(ibias) vdd#branch vddd#branch vrp#branch vrn#branch vcm#branch
 tran 400p @STOP@n uic
 if time[length(time)-1] < @STOP@n - 1n
   echo adc_ramp: transient ended early
@@ -61,7 +61,6 @@ meas tran icm avg vcm#branch from=@FROM@n to=@TO@n
 meas tran vib avg v(ibias) from=@FROM@n to=@TO@n
 let power = -(idd*@VDD@ + iddd*@VDDD@ + irp*0.8 + irn*0.4 + icm*0.6) + vib*20u
 echo "power_w = $&power"
-linearize @SAVES@
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt @SAVES@

@@ -1,6 +1,7 @@
 cmfb_start: output common-mode start-up of the three residue amplifiers from each rail
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerDIO.lib dio_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=1.2

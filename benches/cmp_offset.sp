@@ -1,6 +1,7 @@
 cmp_offset: comparator trip point at +Vref/4 and decision time at 1 mV overdrive
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerDIO.lib dio_tt
 .param vdd=1.2
 
 .include sg13g2_stdcell.spice

@@ -1,6 +1,7 @@
 ota_loop: loop gain of the three residue amplifiers in their amplify phase
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerDIO.lib dio_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=1.2

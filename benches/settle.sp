@@ -1,5 +1,6 @@
 * Stage-1 residue settling at 40 MS/s
 .lib cornerMOSlv.lib mos_tt
+.lib cornerDIO.lib dio_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include sg13g2_stdcell.spice

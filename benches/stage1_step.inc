@@ -40,7 +40,7 @@ RINN INNS INN 50
 
 * BIAS, LADDER AND CONTROLS
 XBI VDD 0 IBIAS VCMI IB1 IB2 IB3 IB4 IB5 IB6 IB7 P1 P2 VCM G1 G2 bias
-XLD VDD 0 VREFP VREFN P1 P2 P1 0 0 0 0 0 0 0 0 T20 T12 T16 T24 T08 VCALP VCALN
+XLD VDD 0 VREFP VREFN VDD 0 0 0 0 0 0 0 T20 T12 T16 T24 T08 VCALP VCALN
 + FHP FHN FMP FMN FLP FLN ladder
 
 * STAGE 1 AND ITS LOAD

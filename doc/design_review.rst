@@ -42,10 +42,11 @@ First review
        thresholds; in calibration step 1 a level equal to stage k+1's threshold is decided late.
      - The ladder stays on and only its switch array is gated; the threshold taps are decoupled; stage
        k+1's decision is forced in step 1; an undecided comparator is covered by the redundancy.
-     - ``ladder_check`` (own row ``threshold_taps``, 1 mV) reads the taps through calibration and after
-       CAL_EN falls; the row is not met (see ``signoff/pending``). ``adc_ramp`` drops CAL_EN before its
-       ramp and converts right from its first sample, but its own tap figure falls among start-up
-       transients and is not used. The forced decision of step 1 is not built yet.
+     - ``ladder_check`` (own row ``threshold_taps``, 1 mV) reads the taps at every decision while the
+       codes change and after calibration ends; the row is not met (1.09 mV at tt, see
+       ``signoff/pending``). ``adc_ramp`` returns the ladder to its idle code in its first conversion,
+       converts from its third, and prints the taps' move at its decisions (``tap_step_mv``). The forced
+       decision of step 1 is not built yet.
    * - R4
      - high
      - Step 3 reused step 2's offset, whose sign is opposite there, so g absorbed twice the residue
@@ -59,16 +60,19 @@ First review
      - With Cs = 9/8 Cf the residue is lopsided about each threshold, so redundancy and the largest
        calibration level run out above g = 2.03.
      - g held to 1.97 to 2.03; comparator offset designed to 10 mV sigma; OTA linear to 0.21 V a side.
-     - ``cmp_offset`` (30 seeds) and ``ota_loop`` (DC gain window) at every corner. The model case with
-       thresholds moved 80 mV is not built yet.
+       Cs is Cf plus a D = 0 part Cz, so alpha1 stays at g/2 (F1 below).
+     - ``cmp_offset`` (30 seeds) and ``ota_loop`` at every corner; ``adc_ramp`` prints g and alpha1 of
+       every stage cell and the largest residue of the fit (``fit_residue_max_vref``) at every corner.
+       The model case with thresholds moved 80 mV is not built yet.
    * - R6
      - high
      - The OTA's Cgd acts as part of Cf, so g built from the capacitor ratio alone is 0.8 to 2% high,
        and the gain window needs the OTA gain bounded from above.
      - Cs/Cf re-centred with Cgd counted; DC gain inside one 6 dB window; stage parameters from a
        transfer of each stage cell.
-     - ``ota_loop`` prints DC gain at every corner; ``adc_ramp`` prints g of each stage cell from its
-       own self-measurement. ``g_agree`` waits for the model.
+     - ``ota_loop`` prints DC gain at every corner (24.7 to 27.7 dB, outside the window, listed);
+       ``adc_ramp`` prints g of each stage cell from its own self-measurement at every corner.
+       ``g_agree`` waits for the model.
    * - R7
      - medium
      - The real stage-1 load at ss is about 1.0 pF at beta 0.42, leaving no settling margin at 1.7 mS.
@@ -79,10 +83,9 @@ First review
      - The whole-converter run also had to start up and fit, which doubles its CPU time.
      - The ramp starts from an initialised state; fits run on stage cells in transients of their own;
        CPU per simulated microsecond is measured first.
-     - ``adc_ramp`` prints the CPU time of its fits and of its ramp, and the README records them and
-       CI's wall time. A 100 ns run of the whole converter measured 2.4 CPU-seconds per simulated
-       nanosecond at tt, so the ramp costs about 2.3 CPU-hours a corner, about five times the plan's
-       budget; it runs from ``long/ramp.toml`` outside CI (``doc/notes/whole-converter-cpu.md``).
+     - ``adc_ramp`` runs in CI at every corner and prints the CPU time of its fits and of its ramp;
+       ``tests/test_device_count.py`` holds ``crest_adc`` to 2,000 MOS; the README records the CPU
+       times and CI's wall time (``doc/notes/whole-converter-cpu.md``).
    * - R9
      - medium
      - 1024 conversions a phase with positive levels leave about 0.14% on alpha1 and up to 8% on alpha3.
@@ -113,10 +116,12 @@ Second review
      - high
      - The engine changes CAL_LEVEL once a cycle, so every second stage sees one level while sampling
        and another while amplifying.
-     - The ladder registers CAL_EN, CAL_LEVEL and CAL_SHIFT on LCLK, which the top level takes from
-       the sampling phase of whichever stage samples the level (``spice/calctl.spice``).
-     - ``adc_ramp`` fits each stage cell with levels changed between phases and registered this way,
-       stage 2 (even) included. The engine's timing against it waits for the engine.
+     - The level and its selects move to the engine, which changes them 1 ns after the clock edge that
+       starts the sampling phase of the stage that takes them (the ladder's registers went with the
+       device budget). In step 2 the level changes once more, at the start of the amplify phase,
+       because the stage then samples the idle code as its zero input.
+     - ``adc_ramp`` fits each stage cell, stage 2 (even) included, with its level changed this way
+       from a ladder of its own. The engine's timing against it waits for the engine.
    * - 3
      - medium
      - Rounding the corrected value to a 9-bit word adds 0.45 mV rms and takes SNDR to 51 dB.
@@ -131,27 +136,94 @@ Second review
        range.
      - Not built yet (the engine); the rule is on the pending list with the engine.
 
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - high
+     - g was 1.83 because Cs/Cf stayed at 9/8, so the back end's step at the input was 1.9 LSB and the
+       quantisation alone held SNDR near 49.5 dB; the OTA gain spread moves g by about 2.6%.
+     - Cs/Cf re-centred: every capacitor samples the input, and Cs is Cf plus a part Cz that behaves as
+       D = 0 in every conversion (its P and N plates are shorted while amplifying, by one NMOS on the
+       CMFB's boosted gate), so alpha1 stays at g/2 whatever gamma1 is. Loop gain not raised.
+     - ``adc_ramp`` prints g, alpha1 and alpha3 of every stage cell and the largest fit residue at
+       every corner. The gain window stays listed (``ota_gain_window``).
+   * - F2
+     - high
+     - The corrected ramp missed by 5.4 LSB: residue common mode falling along the pipeline, stage
+       thresholds off by up to 221 mV, and the flash's bare comparator gates collapsing by 200 mV under
+       their own kickback.
+     - CMFB switches scaled with their capacitors; VBN from a replica of the input pair on the tail;
+       250 fF on each flash input. Reads of the bench taken from ngspice's own time points, not an
+       interpolated grid (``doc/notes/ramp-miss.md``).
+     - ``adc_ramp`` prints each stage's consistency with its own coefficients (``stage1_error_lsb`` to
+       ``stage7_error_lsb``) and each residue's common mode at every corner; ``residue_cm`` (a plain
+       deck) for the common-mode chain.
+   * - F3
+     - high
+     - The ramp ran outside CI at 2.3 CPU-hours a corner, with 3,411 MOS.
+     - Calibration decode and ladder registers moved to the engine; the zero-input path removed (the
+       stage samples the ladder's idle code); a 10-MOS bootstrap; fits of all three cells in one
+       run with a ladder each; three chunks with two warm-up conversions from a preset taken from the
+       fit run at the same corner; a 400 ps step limit.
+     - ``adc_ramp`` in ``signoff/crest_pipe.toml`` at four corners, within 3.6 us of the whole
+       converter and 0.57 us of stage cells; ``tests/test_device_count.py`` (1,914 MOS).
+   * - F4
+     - medium
+     - The threshold taps moved 12.9 mV, and the level DACs' current moved VREFP - VREFN.
+     - Most of the move was the bench reading unsettled tap filters; the rest (1.09 mV at tt) is the
+       taps following an 8.7 mV move of Vref from the DACs' code-dependent current. A constant-current
+       window ladder held the taps but its levels did not settle at ss, so it was not taken.
+     - ``ladder_check`` (row ``threshold_taps``, pending); ``adc_ramp`` prints the Vref difference
+       between its fits and its ramp (``vref_shift_mv``).
+   * - F5
+     - medium
+     - The planted fault costs 7 to 9 minutes of CI.
+     - The slip is in the stage cell, and ``settle`` is the shortest bench that holds a stage in its
+       amplify network; ``ota_loop`` and ``cmfb_start`` wire their own networks around the OTA and
+       never see it. It stays aimed at ``settle``.
+     - ``[[fault]]`` in ``signoff/crest_pipe.toml``.
+   * - F6
+     - low
+     - Clock gap 0.35 ns at ff_cold; bootstrap stress 1.38 V at ff_cold; switch flatness 12.5%.
+     - The new bootstrap ties the switch body to its bottom plate in an isolated p-well: 1% flat.
+       Its stress is 1.41 V at ff_cold and 1.27 V at tt. The gap is unchanged.
+     - ``make ron``; ``signoff/pending`` (``bootsw_stress``, ``clkgen_gap``).
+
 Deviations from the plan
 ------------------------
 
-Each of these was made to keep the whole-converter transient within reach (about 2.3 CPU-hours a corner
-as built, against the plan's 25 CPU-minutes) or because a run showed the plan's form unworkable.
+Each of these was made to keep the whole-converter transient within its budget or because a run showed
+the plan's form unworkable.
 
 - The sub-DAC switches to VREFN (0.4 V) and VREFP (0.8 V) are plain NMOS and PMOS. Their levels are fixed,
   so bootstrapping would only buy conduction, and at ss_cold a 16 um NMOS and a 24 um PMOS measured 285
-  and 270 ohm, inside the budget of ten time constants of a stage-1 half array in 1 ns. Eight boosters a
-  stage are saved, which the whole-converter run needs.
+  and 270 ohm, inside the budget of ten time constants of a stage-1 half array in 1 ns.
 - The OTAs' CMFB switches all sit within 0.1 V of VCM, so two bootstraps in the bias block (VCM in P1 and
-  in P2) drive the CMFB switches of all seven OTAs, instead of two in each.
+  in P2) drive the CMFB switches of all seven OTAs, instead of two in each. The D = 0 part's short uses
+  the same gate.
 - The decode has no latch of its own. The comparators' SR latches hold each decision from the fall of PSE
   until the next one, which covers the whole amplify phase, and D1 to D7 are buffered from the same nodes
   that drive the sub-DAC. An undecided comparator keeps its previous decision rather than reading as 0;
   either is a decision near that comparator's threshold, which the redundancy covers.
 - The ladder's calibration levels and shifted flash references come from R-2R DACs between VREFN and
-  VREFP with their switches at the references, instead of a boosted switch array on the string. The
-  32-segment string stays on and gives the threshold taps. The ladder draws 0.61 mA instead of 0.1 mA.
+  VREFP with their switches at the references. The 32-segment string stays on and gives the threshold
+  taps. The ladder draws 0.61 mA instead of 0.1 mA.
+- The macro takes per-stage calibration selects (CAL_IN1 to CAL_IN7, CAL_DAC1 to CAL_DAC7, CAL_FLASH)
+  and the DAC codes (CAL_LEVEL[4:0], CAL_SHIFT[2:0]) from the engine instead of CAL_EN, CAL_STAGE,
+  CAL_PATH and a 3-bit level index; the decoder and registers are the engine's.
+- A stage has no zero-input switch. For step 2 it samples the ladder's idle code (VCALP = VCALN), and
+  the level follows in the amplify phase.
 - VCMI tracks the supply (0.36 V at ss_cold, 0.55 V at tt, 0.70 V at ff_cold) so that every OTA tail keeps
   0.105 V of headroom; a fixed 0.3 V starved the tail at ss_cold. The top-plate switches stay plain NMOS,
   whose gate drive is then the same at every corner.
-- The whole-converter ramp (rows ``ramp_typical``, ``ramp``, ``power``) runs from ``long/ramp.toml`` outside
-  CI, in eight parallel chunks of 16 conversions, and its rows stay pending in CI.
+- The bootstrapped switch's body is its bottom plate, in the kit's isolated p-well (``isolbox``).

@@ -21,10 +21,14 @@ XMN1 OUTN CMC VSS VSS sg13_lv_nmos w={24u*scale} l=2u ng={16*scale}
 XMN2 OUTP CMC VSS VSS sg13_lv_nmos w={24u*scale} l=2u ng={16*scale}
 
 * CMFB REFERENCE
-* One load finger at about the load's current density. Fixed size because VBP
-* does not depend on scale.
-XMPR VBN IB VDD VDD sg13_lv_pmos w=12u l=0.5u ng=4
-XMNR VBN VBN VSS VSS sg13_lv_nmos w=1.5u l=2u
+* A replica of the input pair, one finger a side on TAIL, takes 1/13 of the
+* tail current into a diode at the loads' current density. VBN then follows
+* the tail current as the top-plate common mode moves it, so the loads are
+* refreshed to the gate voltage that the amplify phase needs and the output
+* common mode stays at VCM.
+XMRP VBN INP TAIL TAIL sg13_lv_pmos w={5u*scale} l=0.2u
+XMRN VBN INN TAIL TAIL sg13_lv_pmos w={5u*scale} l=0.2u
+XMNR VBN VBN VSS VSS sg13_lv_nmos w={4u*scale} l=2u
 * Holds VBN while RB is recharged
 XCBN VBN VSS cap_cmim w=14u l=14u
 
@@ -41,18 +45,21 @@ XCRN AN RB cap_cmim w={10.9u*sqrt(scale)} l={10.9u*sqrt(scale)}
 * GA and GS are gates boosted to about VCM + 0.9 VDD while this OTA amplifies
 * and idles. VBN, CMC and RB sit within 0.1 V of VCM, so one boosted level
 * serves every switch, and the bias block makes it once for all seven OTAs.
-XSAP VCM GA AP VSS sg13_lv_nmos w=1u l=0.13u
-XSAN VCM GA AN VSS sg13_lv_nmos w=1u l=0.13u
-XSVB VBN GA RB VSS sg13_lv_nmos w=1u l=0.13u
+* Every switch scales with Cc and Cr. At a fixed 1 um the quarter-scale OTAs
+* took four times the charge per farad and held their outputs 30 mV lower.
+XSAP VCM GA AP VSS sg13_lv_nmos w={1u*scale} l=0.13u
+XSAN VCM GA AN VSS sg13_lv_nmos w={1u*scale} l=0.13u
+XSVB VBN GA RB VSS sg13_lv_nmos w={1u*scale} l=0.13u
 
 * SHARE WHILE IDLE
 * The outputs are shorted while idle, so AP and AN stay near VCM
-XSOP OUTP GS AP VSS sg13_lv_nmos w=1u l=0.13u
-XSON OUTN GS AN VSS sg13_lv_nmos w=1u l=0.13u
-XSSH OUTP GS OUTN VSS sg13_lv_nmos w=1u l=0.13u
-XSRB RB GS CMC VSS sg13_lv_nmos w=1u l=0.13u
+XSOP OUTP GS AP VSS sg13_lv_nmos w={1u*scale} l=0.13u
+XSON OUTN GS AN VSS sg13_lv_nmos w={1u*scale} l=0.13u
+XSSH OUTP GS OUTN VSS sg13_lv_nmos w={1u*scale} l=0.13u
+XSRB RB GS CMC VSS sg13_lv_nmos w={1u*scale} l=0.13u
 * Half-size dummy on GA takes back the charge that XSRB leaves on CMC when it
 * opens. Uncancelled, it moved the output common mode by 12 mV at scale 1.
-XSCD CMC GA CMC VSS sg13_lv_nmos w=0.5u l=0.13u
+* The kit's 0.15 um minimum makes it 20% large at scale 0.25.
+XSCD CMC GA CMC VSS sg13_lv_nmos w={max(0.15u,0.5u*scale)} l=0.13u
 
 .ends ota

@@ -18,7 +18,10 @@ HALF_NS = PERIOD_NS / 2
 FIRST_RISE_NS = 2.0       # first rise of CLK; P1 is high while CLK is high
 CONVERSIONS = 128
 CHUNKS = (43, 43, 42)     # ramp conversions in each parallel run
-WARMUP = 2                # conversions before a chunk's first ramp sample
+# Conversions before each chunk's first ramp sample. The first chunk starts
+# near full scale, furthest from the state that the fit run leaves, and
+# needs four; the others start within half of full scale.
+WARMUPS = (4, 1, 1)
 RAMP_SPAN = 0.9           # of full scale, each way
 VCM = 0.6
 STAGES = 7
@@ -283,10 +286,10 @@ def ramp_preset(state):
     return " ".join(f"{node}={value:.5f}" for node, value in preset.items())
 
 
-def ramp_deck(env, first, count, state):
-    t0 = fall(WARMUP) - 0.2            # first sampling instant, near the fall of P1E
+def ramp_deck(env, first, count, warmup, state):
+    t0 = fall(warmup) - 0.2            # first sampling instant, near the fall of P1E
     t1 = t0 + PERIOD_NS * (count - 1)
-    stop = t1 + 7 * HALF_NS + 2.5
+    stop = t1 + 7 * HALF_NS + 4
     low, high = ramp_value(first), ramp_value(first + count - 1)
     source = []
     for node, sign in (("INPS", 1), ("INNS", -1)):
@@ -313,7 +316,7 @@ def ramp_deck(env, first, count, state):
     return text, outputs, saves
 
 
-def read_chunk(env, folder, name, count, outputs, saves):
+def read_chunk(env, folder, name, count, warmup, outputs, saves):
     names = ["time"] + saves.split()
     table = pipeline.read_table(folder / name / "ramp.txt", names)
     t = table["time"]
@@ -322,7 +325,7 @@ def read_chunk(env, folder, name, count, outputs, saves):
     # sampling instants: falls of P1E from the chunk's first ramp conversion on
     p1e = pipeline.crossings(t, table["v(xadc.p1e)"], vddd / 2, falling=True)
     p2e = pipeline.crossings(t, table["v(xadc.p2e)"], vddd / 2, falling=True)
-    falls = p1e[p1e > (fall(WARMUP) - 2) * 1e-9][:count]
+    falls = p1e[p1e > (fall(warmup) - 2) * 1e-9][:count]
     if falls.size != count:
         raise BenchError(f"{name}: found {falls.size} sampling instants, expected {count}")
 
@@ -339,7 +342,7 @@ def read_chunk(env, folder, name, count, outputs, saves):
     codes = np.column_stack([pipeline.stage_code(bits(f"d{k}h", instants[k - 1] + 7e-9),
                                                  bits(f"d{k}l", instants[k - 1] + 7e-9))
                              for k in range(1, STAGES + 1)])
-    flash = np.column_stack([bits(node, instants[STAGES] + 2e-9) for node in ("f0", "f1", "f2")])
+    flash = np.column_stack([bits(node, instants[STAGES] + 1.5e-9) for node in ("f0", "f1", "f2")])
     vref = pipeline.sample(t, table["v(vrefp)"], falls) - pipeline.sample(t, table["v(vrefn)"], falls)
     vin = pipeline.sample(t, table["v(inp)"], falls) - pipeline.sample(t, table["v(inn)"], falls)
 
@@ -363,10 +366,10 @@ def read_chunk(env, folder, name, count, outputs, saves):
 
 def ramp(env, folder, state):
     decks, layout, first = {}, {}, 0
-    for index, count in enumerate(CHUNKS):
+    for index, (count, warmup) in enumerate(zip(CHUNKS, WARMUPS)):
         name = f"ramp_{index}"
-        decks[name], outputs, saves = ramp_deck(env, first, count, state)
-        layout[name] = (count, outputs, saves)
+        decks[name], outputs, saves = ramp_deck(env, first, count, warmup, state)
+        layout[name] = (count, warmup, outputs, saves)
         first += count
     if first != CONVERSIONS:
         raise BenchError(f"chunks hold {first} conversions, not {CONVERSIONS}")

@@ -6,7 +6,9 @@ and a 2-bit flash takes the last residue. Each stage is a flip-around MDAC with 
 cap_cmim, a single-stage low-gain residue amplifier with switched-capacitor CMFB, two StrongARM
 comparators and the decode that drives its sub-DAC. The amplifiers' gain error, the capacitor ratio and the
 cubic term of stages 1 and 2 are corrected digitally with coefficients measured by modified
-self-measurement. This first cut is transistor-level schematic throughout; nothing is drawn yet.
+self-measurement. Every capacitor of a stage samples the input, and only Cs (Cf plus a part Cz that
+behaves as D = 0) takes the sub-DAC, so the sub-DAC step stays at half the stage gain. The circuit is
+transistor-level schematic throughout; nothing is drawn yet.
 
 ## Pins
 
@@ -19,18 +21,20 @@ self-measurement. This first cut is transistor-level schematic throughout; nothi
 | VREFP, VREFN, VCM | input | 0.8, 0.4, 0.6 V | references, each decoupled on chip by 20 pF |
 | IBIAS | input | 20 uA into the pin | bias current |
 | CLK | input | 40 MHz, 50% duty | conversion clock |
-| CAL_EN | input | VDDD logic | calibration mode; the ladder's switch array and the stage multiplexers act only while it is high |
-| CAL_STAGE[2:0] | input | VDDD logic | stage under calibration, 1 to 7 |
-| CAL_PATH[1:0] | input | VDDD logic | 0: level into stage k+1 (the flash after stage 7); 1: zero input, level on the sub-DAC; 2: level on both paths; 3: none |
-| CAL_LEVEL[3:0] | input | VDDD logic | [2:0] selects k = 1, 4, 8, 12, 15 (codes 0 to 4), [3] the negative sign |
-| CAL_SHIFT[2:0] | input | VDDD logic | flash threshold shift j from -4 to 3, two's complement, in steps of Vref/16 |
+| CAL_IN1 to CAL_IN7 | input | VDDD logic | stage k samples VCALP/VCALN instead of its input (the idle code gives zero input) |
+| CAL_DAC1 to CAL_DAC7 | input | VDDD logic | stage k's sub-DAC takes VCALP/VCALN instead of its decision |
+| CAL_FLASH | input | VDDD logic | the flash samples VCALP/VCALN instead of stage 7's residue |
+| CAL_LEVEL[4:0] | input | VDDD logic | level DAC code B: VCALP - VCALN = (B - 16)/16 Vref; 16 when idle |
+| CAL_SHIFT[2:0] | input | VDDD logic | flash threshold shift j from -4 to 3, two's complement, in steps of Vref/16; 0 when idle |
 | D1H, D1L to D7H, D7L | output | VDDD logic | each stage's decisions, thermometer: D = DH + DL - 1 |
 | F2, F1, F0 | output | VDDD logic | flash decisions at +Vref/2, 0 and -Vref/2 |
 
-CAL_EN, CAL_LEVEL and CAL_SHIFT are registered in the ladder at the start of the sampling phase of the
-stage that takes the level, so a level holds through that stage's sampling and amplification. Stage k's
-decisions are valid from half a period after its sampling instant for one half period; the flash's from
-the end of stage 7's amplification until its next decision.
+The CAL_* lines come from the start-up engine and are not registered in the macro. Each must change
+after the amplify phase before it has ended and settle within the sampling phase of the stage that takes
+it (the benches change them 1 ns after the clock edge that starts that phase). For a zero-input
+conversion the code is 16 while the stage samples and the level while it amplifies. Stage k's decisions
+are valid from half a period after its sampling instant for one half period; the flash's from the end of
+stage 7's amplification until its next decision.
 
 ## Output word
 
@@ -68,10 +72,11 @@ are made by `tools/plots.py` from the `make ramp` run folder.
 
 | block | file | transistors |
 |---|---|---|
-| stage (any scale) | `spice/stage.spice` with `mdac`, `ota`, `cmp`, `decode`, `bootsw` | 318 |
-| flash | `spice/flash2.spice` | 136 |
-| ladder | `spice/ladder.spice` | 504 |
+| stage (any scale) | `spice/stage.spice` with `mdac`, `ota`, `cmp`, `decode`, `bootsw` | 226 |
+| flash | `spice/flash2.spice` | 121 |
+| ladder | `spice/ladder.spice` | 112 |
 | clock generator | `spice/clkgen.spice` | 76 |
-| bias and shared CMFB gates | `spice/bias.spice` | 48 |
-| calibration decoder | `spice/calctl.spice` | 290 |
-| whole converter | `spice/crest_adc.spice` | 3,292 |
+| bias and shared CMFB gates | `spice/bias.spice` | 30 |
+| whole converter | `spice/crest_adc.spice` | 1,921 |
+
+`tests/test_device_count.py` counts these from the netlists and holds the whole converter to 2,000.

@@ -8,6 +8,6 @@ Short record of faults found in the first simulations of the blocks, each with i
 - Bench checks: an `if` on a vector that does not exist counts as false, so early checks passed failures. Each check now sets a flag only on success.
 - Output common mode 30 to 50 mV high: bootstraps taking VBN as their input pulled VBN down at every edge, and the CMC switch injected charge. The bootstraps now take VCM, and a half-size dummy takes back the injected charge.
 - CMFB start from VSS took 690 ns because the refresh capacitor shared its charge into 1 pF of load gates. A refresh capacitor of three times Cc brought it under 440 ns.
-- Bootstrap stress: the bottom plate dipped to -0.48 V at turn-on, and the gate-discharge stack saw 1.67 V at turn-off. A three-inverter clock chain now holds the bottom plate at VSS until the gate has charged, grounds it slowly at turn-off and starts the discharge late. The worst transient left is 1.38 V at ff_cold (above the 1.32 V supply for tens of picoseconds), and 1.24 V steady at ss_cold.
-- Bootstrap flatness: at minimum length the on-resistance spread 20% over 0.35 to 0.85 V at ss_cold, from body effect. A 0.4 um switch brings it to 12.5%, still above the 10% budget. Only a switch body tied to its input would meet it, which needs an isolated p-well.
+- Bootstrap stress: the bottom plate dipped to -0.48 V at turn-on, and the gate-discharge stack saw 1.67 V at turn-off. A three-inverter clock chain fixed most of it, at 19 MOS a switch. The whole converter then held 69 of them (1,311 MOS), so the switch was redrawn with 10 MOS (`spice/bootsw.spice`): one clock inverter, the gate discharged into the bottom plate rather than VSS, and P pulled only to the bottom plate. Two sequencing races remain, BOT released before G has charged at turn-on and BOT falling ahead of G at turn-off, and leave 1.41 V across one device at ff_cold (`make ron`, 2026-12-21) and about 1.27 V at tt in a development run. A device that sequences CLKB after G is the next step.
+- Bootstrap flatness: at minimum length the on-resistance spread 20% over 0.35 to 0.85 V at ss_cold, from body effect, and 12.5% at 0.4 um. The kit offers an isolated p-well for sg13_lv_nmos (the `isolbox` device and its PCell), so the switch and the three NMOS on the bottom plate now sit in one, with the well on the bottom plate. The spread is 0.98% for the 24 um switch and 1.4% for the 2 um one (`make ron`). Plain decks that include the switch need `.lib cornerDIO.lib` for the well's model.
 - A time step of 20 ps in the `tran` line also capped the simulator's step. Benches now use 100 ps.
