@@ -162,9 +162,10 @@ Review of the first landing
      - The corrected ramp missed by 5.4 LSB: residue common mode falling along the pipeline, stage
        thresholds off by up to 221 mV, and the flash's bare comparator gates collapsing by 200 mV under
        their own kickback.
-     - CMFB switches scaled with their capacitors; VBN from a replica of the input pair on the tail;
-       250 fF on each flash input. Reads of the bench taken from ngspice's own time points, not an
-       interpolated grid (``doc/notes/ramp-miss.md``).
+     - CMFB switches scaled with their capacitors (a replica of the input pair for VBN held the
+       common mode better but slowed settling past 10 ns at ss_hot and was taken out); 250 fF on each
+       flash input; reads of the bench taken from ngspice's own time points, not an interpolated grid;
+       four warm-up conversions a chunk (``doc/notes/ramp-miss.md``).
      - ``adc_ramp`` prints each stage's consistency with its own coefficients (``stage1_error_lsb`` to
        ``stage7_error_lsb``) and each residue's common mode at every corner; ``residue_cm`` (a plain
        deck) for the common-mode chain.
@@ -173,8 +174,8 @@ Review of the first landing
      - The ramp ran outside CI at 2.3 CPU-hours a corner, with 3,411 MOS.
      - Calibration decode and ladder registers moved to the engine; the zero-input path removed (the
        stage samples the ladder's idle code); a 10-MOS bootstrap; fits of all three cells in one
-       run with a ladder each; three chunks with two warm-up conversions from a preset taken from the
-       fit run at the same corner; a 400 ps step limit.
+       run with a ladder each; two chunks of 64 with four warm-up conversions from a preset taken from
+       the fit run at the same corner; a 400 ps step limit.
      - ``adc_ramp`` in ``signoff/crest_pipe.toml`` at four corners, within 3.6 us of the whole
        converter and 0.57 us of stage cells; ``tests/test_device_count.py`` (1,914 MOS).
    * - F4

@@ -21,14 +21,10 @@ XMN1 OUTN CMC VSS VSS sg13_lv_nmos w={24u*scale} l=2u ng={16*scale}
 XMN2 OUTP CMC VSS VSS sg13_lv_nmos w={24u*scale} l=2u ng={16*scale}
 
 * CMFB REFERENCE
-* A replica of the input pair, one finger a side on TAIL, takes 1/13 of the
-* tail current into a diode at the loads' current density. VBN then follows
-* the tail current as the top-plate common mode moves it, so the loads are
-* refreshed to the gate voltage that the amplify phase needs and the output
-* common mode stays at VCM.
-XMRP VBN INP TAIL TAIL sg13_lv_pmos w={5u*scale} l=0.2u
-XMRN VBN INN TAIL TAIL sg13_lv_pmos w={5u*scale} l=0.2u
-XMNR VBN VBN VSS VSS sg13_lv_nmos w={4u*scale} l=2u
+* One load finger at about the load's current density. Fixed size because VBP
+* does not depend on scale.
+XMPR VBN IB VDD VDD sg13_lv_pmos w=12u l=0.5u ng=4
+XMNR VBN VBN VSS VSS sg13_lv_nmos w=1.5u l=2u
 * Holds VBN while RB is recharged
 XCBN VBN VSS cap_cmim w=14u l=14u
 

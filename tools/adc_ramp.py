@@ -17,11 +17,11 @@ PERIOD_NS = 25.0
 HALF_NS = PERIOD_NS / 2
 FIRST_RISE_NS = 2.0       # first rise of CLK; P1 is high while CLK is high
 CONVERSIONS = 128
-CHUNKS = (43, 43, 42)     # ramp conversions in each parallel run
-# Conversions before each chunk's first ramp sample. The first chunk starts
-# near full scale, furthest from the state that the fit run leaves, and
-# needs four; the others start within half of full scale.
-WARMUPS = (4, 1, 1)
+CHUNKS = (64, 64)         # ramp conversions in each parallel run
+# Conversions before each chunk's first ramp sample. The slow nodes start
+# from the fit run's state, and the CMFB of stages 3 to 7 needs about four
+# conversions to reach the common mode that the chain gives them.
+WARMUPS = (4, 4)
 RAMP_SPAN = 0.9           # of full scale, each way
 VCM = 0.6
 STAGES = 7

@@ -72,11 +72,11 @@ are made by `tools/plots.py` from the `make ramp` run folder.
 
 | block | file | transistors |
 |---|---|---|
-| stage (any scale) | `spice/stage.spice` with `mdac`, `ota`, `cmp`, `decode`, `bootsw` | 226 |
+| stage (any scale) | `spice/stage.spice` with `mdac`, `ota`, `cmp`, `decode`, `bootsw` | 225 |
 | flash | `spice/flash2.spice` | 121 |
 | ladder | `spice/ladder.spice` | 112 |
 | clock generator | `spice/clkgen.spice` | 76 |
 | bias and shared CMFB gates | `spice/bias.spice` | 30 |
-| whole converter | `spice/crest_adc.spice` | 1,921 |
+| whole converter | `spice/crest_adc.spice` | 1,914 |
 
 `tests/test_device_count.py` counts these from the netlists and holds the whole converter to 2,000.

@@ -1,10 +1,14 @@
 # Ramp error above 3 LSB
 
-The first whole-converter ramp at tt (`make ramp`, 2026-12-20) converts every step, and the correction with the self-measured coefficients takes the worst error from 29.1 LSB to 5.42 LSB. The row asks for 3 LSB.
+The first whole-converter ramp at tt converted every step, and the correction with the self-measured coefficients took the worst error from 29.1 LSB to 5.42 LSB against the 3 LSB of the row. A fit of all fourteen coefficients to the ramp itself still left 1.8 LSB rms, so the decisions were inconsistent, not the coefficients. `adc_ramp` now prints, for every stage, the worst distance between its residue and what its input, decision and fitted coefficients give, referred to the converter input (`stage1_error_lsb` to `stage7_error_lsb`), and each residue's common mode, so that such an error names its stage.
 
-What the data shows:
-- The error is not a gain or offset error. After the best straight line, 5.9 LSB (2.9 LSB rms) remains, against about 0.55 LSB rms that the back end's 1.9 LSB step alone would leave.
-- A least-squares fit of all fourteen coefficients (g and alpha1 of every stage) to the ramp itself still leaves 1.8 LSB rms, with values far from any circuit (stage-2 g of 0.97). So no set of coefficients explains the decisions, and the cause is in the decisions that the whole converter produced, not in the self-measurement fit, which agreed within 0.04% between two runs.
-- The self-measured coefficients of stages 1 and 2 agree with each other and with the OTA gain (gamma1 near 0.86).
+## Causes found
 
-Not found yet. Candidates to test next, each with a short transient of the whole converter at a fixed input: the read-out instants of each stage's decisions against the latch clocks, the flash input multiplexer, and a residue of each stage compared with its input and decision.
+- The flash sampled onto its comparators' gates alone (about 5 fF), and their kickback moved that node by about 200 mV as they fired, so the outer comparators never tripped. Each flash input now has 250 fF (`spice/flash2.spice`).
+- The residue common mode fell along the pipeline (597 to 456 mV), and the comparators of stages 3 to 7, whose reference taps sit at 600 mV, tripped up to 221 mV away from their thresholds (`doc/notes/residue-common-mode.md`).
+- The first landing's bench read the residues and decisions from a `linearize` grid of the step, so a read near a phase edge interpolated across it. The decks now write ngspice's own time points.
+- Sharing one level DAC between the three fitted stage cells left the levels short of settled, and the fit run's references carried three ladders' current. Each fitted cell now has a ladder and references of its own.
+- Each chunk of the ramp starts from the fit run's state. The CMFB of stages 3 to 7 took about four conversions to reach the common mode that the chain gives them, and a chunk with one warm-up conversion erred by 7.4 LSB on its first sample. Each chunk now has four.
+
+## Where it stands
+

@@ -1,14 +1,12 @@
 # Cost of the whole-converter transient
 
-The plan put the 128-conversion ramp at about 25 CPU-minutes a corner. A 100 ns run of the whole converter at tt (3,300 MOS with the lean ladder, `reltol=1e-3`, 100 ps step limit) took 242 CPU-seconds: 65 Newton iterations a nanosecond at 37 ms each, about 10 us for each PSP evaluation. The 3.4 us ramp therefore costs about 2.3 CPU-hours a corner, and the four corners would not fit in CI's 120 minutes.
-
-Causes:
-- Every mid-rail switch is bootstrapped (R2), and a bootstrap is 19 MOS, so each stage carries about 170 MOS of bootstraps.
-- A `tran` step of 20 ps also capped the time step at 20 ps. A 100 ps step halved the iterations.
-- `reltol=1e-4` doubled the iterations again against the default.
+The plan put the 128-conversion ramp at about 25 CPU-minutes a corner. The first cut measured 2.4 CPU-seconds per simulated nanosecond at tt with 3,411 MOS (the first landing counted 3,292, because its counter stopped at the `$` comments beside the devices), about 2.3 CPU-hours a corner, and the ramp ran outside CI. About 77% of the time is spent evaluating the PSP devices, about 15 time points a nanosecond at 4 Newton iterations each, so cost follows the device count and the simulated time.
 
 What was done:
-- The OTAs' four fixed-level bootstraps each moved into the bias block as two shared ones (P1 and P2 at VCM), which removed about 500 MOS.
-- The decode latches went, since the comparators' SR latches already hold each decision through the amplify phase (about 200 MOS).
-- The ladder's boosted switch array (920 MOS) became R-2R DACs with their switches at the references (504 MOS, most of it in the level registers).
-- The ramp runs in eight parallel chunks of 16 conversions, each from the same preset state with five conversions of warm-up, from `long/ramp.toml` outside CI. Its rows stay pending.
+- The calibration decode (290 MOS) and the ladder's level and shift registers with their decoders (about 420 MOS) moved to the engine, which drives per-stage selects and the DAC codes that stay static through a conversion.
+- Each stage lost its zero-input path (a bootstrap and five switches): for a zero input it samples the ladder's idle code.
+- The bootstrapped switch went from 19 to 10 MOS (`doc/notes/helper-bench-faults.md`). The converter holds 1,914 MOS, and `tests/test_device_count.py` holds it to 2,000.
+- The `tran` step of the whole-converter decks is 400 ps instead of 100 ps, which caps ngspice's step less often: a 150 ns trial at tt took 7,276 Newton iterations against 9,234. Method trap took 5,357, but the kit's models stall more often under it, so gear stays. The decks write ngspice's own time points rather than a `linearize` grid, because a grid of the step interpolated the residues across the phase edges where they are read.
+- The three stage cells are fitted in one run of 0.57 us, each with a ladder of its own, and the ramp runs as two chunks of 64 conversions, each after four warm-up conversions, 3.56 us in all, started from the slow nodes that the fit run reached at the same corner.
+
+Measured with `signoff sim signoff/crest_pipe.toml adc_ramp --corner tt` (2026-12-21, the machine shared with other runs): the fit took 423 CPU-seconds (0.75 CPU-seconds per nanosecond with about 1,700 MOS) and the three chunks 4,223 CPU-seconds (1.18 per nanosecond), 77 CPU-minutes a corner and about 32 minutes of wall time. That is three times the plan's 25 CPU-minutes but inside its count budgets (2,000 MOS, 3.6 us of the converter, 1.2 us of stage cells), and four corners fit CI on 8 cores.
