@@ -44,18 +44,17 @@ two's-complement word with two bits below the 9-bit LSB (LSB/4 = Vref/1024), sat
 
 ## Measured
 
-All figures are from transistor-level schematics with estimated wire loads, from the local `signoff run`
-and `make ramp` of 2026-12-20 described in the README. Nothing is drawn or extracted yet.
+All figures are from transistor-level schematics with estimated wire loads, from the local runs of
+2026-12-21 described in the README. Nothing is drawn or extracted yet.
 
 | figure | value |
 |---|---|
-| stage-1 residue settling to 0.1% from the P2 edge | 7.2 ns at tt, 8.4 ns at ss_hot |
-| residue error at the end of amplification at 50 MS/s | 0.069% at ss_hot |
+| stage-1 residue settling to 0.1% from the P2 edge | 8.16 ns at ss_hot |
 | residue amplifier DC gain, phase margin | 24.7 to 27.6 dB, 100 deg or more |
 | comparator offset | 6.4 mV sigma, 30 seeds at tt |
-| stage-1 g, alpha1, alpha3 by self-measurement at tt | 1.8292, 0.9705, 0.0046 |
-| 128-step ramp, worst error of the corrected word at tt | 5.42 LSB (29.1 LSB uncorrected) |
-| power at tt | 3.25 mW |
+| stage-1 g, alpha1, alpha3 by self-measurement at tt | 1.9685, 0.9868, 0.0220 |
+| 128-step ramp, worst error of the corrected word at tt | 1.84 LSB (5.42 LSB uncorrected) |
+| power at tt | 3.04 mW |
 
 ![Self-measurement of stage 1](plots/self_measurement_stage1.png)
 

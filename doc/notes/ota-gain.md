@@ -12,8 +12,8 @@ With Cs/Cf = 9/8 the first cut had g = 1.83, which widens the back end's step at
 
 | cell | g | alpha1 | alpha3 |
 |---|---|---|---|
-| stage1 | 1.9673 | 0.9864 | 0.0205 |
-| stage2 | 1.9518 | 0.9812 | 0.0172 |
-| stage3 | 1.9371 | 0.9679 | 0 (not fitted) |
+| stage1 | 1.9685 | 0.9868 | 0.0220 |
+| stage2 | 1.9621 | 0.9807 | 0.0169 |
+| stage3 | 1.9374 | 0.9681 | 0 (not fitted) |
 
-Stage 1 is inside the 1.95 to 2.05 window but below 1.98; stages 2 and 3 have relatively more parasitic capacitance on their top plates and sit lower. With the gain spread above, g moves by about 2.6% over corners, and `adc_ramp` prints it at each. Ways to a better-centred radix and a smaller spread, not taken yet: a unit ratio of Cf 6 to Cz 1 for the smaller stages, and a cross-coupled partial positive-feedback load, whose corner spread would have to be shown.
+Stages 1 and 2 are inside the 1.95 to 2.05 window but below 1.98; the quarter-scale cell has relatively more parasitic capacitance on its top plates and sits lower. With the gain spread above, g moves by about 2.6% over corners (1.90 to 1.92 at ss_cold in a development run), and `adc_ramp` prints it at each. Ways to a better-centred radix and a smaller spread, not taken yet: a unit ratio of Cf 6 to Cz 1 for the smaller stages, and a cross-coupled partial positive-feedback load, whose corner spread would have to be shown.

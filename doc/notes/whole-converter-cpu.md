@@ -9,4 +9,4 @@ What was done:
 - The `tran` step of the whole-converter decks is 400 ps instead of 100 ps, which caps ngspice's step less often: a 150 ns trial at tt took 7,276 Newton iterations against 9,234. Method trap took 5,357, but the kit's models stall more often under it, so gear stays. The decks write ngspice's own time points rather than a `linearize` grid, because a grid of the step interpolated the residues across the phase edges where they are read.
 - The three stage cells are fitted in one run of 0.57 us, each with a ladder of its own, and the ramp runs as two chunks of 64 conversions, each after four warm-up conversions, 3.56 us in all, started from the slow nodes that the fit run reached at the same corner.
 
-Measured with `signoff sim signoff/crest_pipe.toml adc_ramp --corner tt` (2026-12-21, the machine shared with other runs): the fit took 423 CPU-seconds (0.75 CPU-seconds per nanosecond with about 1,700 MOS) and the three chunks 4,223 CPU-seconds (1.18 per nanosecond), 77 CPU-minutes a corner and about 32 minutes of wall time. That is three times the plan's 25 CPU-minutes but inside its count budgets (2,000 MOS, 3.6 us of the converter, 1.2 us of stage cells), and four corners fit CI on 8 cores.
+Measured with `signoff sim signoff/crest_pipe.toml adc_ramp --corner tt` (2026-12-21, the machine shared with other runs): the fit took 470 CPU-seconds (0.83 CPU-seconds per nanosecond with about 1,600 MOS in four stage cells and three ladders) and the two chunks 4,484 CPU-seconds (1.26 per nanosecond), 83 CPU-minutes a corner and 59 minutes of wall time. That is three times the plan's 25 CPU-minutes but inside its count budgets (2,000 MOS, 3.6 us of the converter, 1.2 us of stage cells), and four corners fit CI on 8 cores.
