@@ -191,8 +191,8 @@ Review of the first landing
      - The planted fault costs 7 to 9 minutes of CI.
      - The slip is in the stage cell, and ``settle`` is the shortest bench that holds a stage in its
        amplify network; ``ota_loop`` and ``cmfb_start`` wire their own networks around the OTA and
-       never see it. It stays aimed at ``settle``.
-     - ``[[fault]]`` in ``signoff/crest_pipe.toml``.
+       never see it. It stays aimed at ``settle``, regenerated for the new stage file.
+     - ``[[fault]]`` in ``signoff/crest_pipe.toml``; a ``settle`` run at tt on a patched copy (README).
    * - F6
      - low
      - Clock gap 0.35 ns at ff_cold; bootstrap stress 1.38 V at ff_cold; switch flatness 12.5%.

@@ -30,9 +30,10 @@ fails is on `signoff/pending`.
 | row | limit | figure | corners | source, run | state |
 |---|---|---|---|---|---|
 | ramp_typical | 3 LSB | 1.84 LSB (5.42 LSB uncorrected) | tt | schematic, `adc_ramp` | met |
-| ramp | 3 LSB | 1.84 LSB at tt | every corner in CI | schematic, `adc_ramp` | met at tt; pending at the others |
+| ramp | 3 LSB | 1.84 LSB at tt | every corner in CI; ff_cold gave no value | schematic, `adc_ramp` | met at tt; pending at the others |
 | power | 10 mW | 3.04 mW | tt | schematic, `adc_ramp` | met |
-| settle | 10 ns | 8.16 ns (ss_hot) | ss_hot | schematic, `settle` | met |
+| settle | 10 ns | 8.16 ns (ss_hot) | every corner in CI, ss_hot quoted from a local run | schematic, `settle` | met |
+| settle_50 (stretch) | 0.1 % | 0.066 % (ss_hot) | every corner in CI | schematic, `settle_50` | met |
 | phase_margin | 60 deg | 100.5 deg (ff_cold) | every OTA at every corner | schematic, `ota_loop` | met |
 | cmfb_startup | 1000 ns | 412 ns (ss_hot) | every OTA from each rail, every corner | schematic, `cmfb_start` | met |
 | boot_startup | 500 ns | 37.3 ns | every corner | schematic, `boot_start` | met |
@@ -79,7 +80,15 @@ the ramp at the other corners (`doc/notes/residue-common-mode.md`).
 | cmfb_start | about 40 s | |
 | ota_loop, boot_start | a few seconds | |
 
-`.ci/run` prints its own wall time on its last line. `doc/notes/whole-converter-cpu.md` has the device and step choices behind these figures.
+`.ci/run` on a clean clone of commit de94545 (2026-12-21, empty HOME, a copy of `shared` beside it) ran
+for 68 minutes to its verdict, 4,055 s of it in the rows: 34 unit tests passed, the lock passed, and the
+rows were OPEN with 7 of 21 items passed and every failure on `signoff/pending`. It ended in SIGNOFF FAIL
+only because the planted fault's patch had lost its first lines, which say that it is a deliberate test
+bug, when it was regenerated for the new stage file; the next commit restores them. With the header restored the
+patch applies, and `settle` at tt on a patched copy misses at 20.5 ns with the residue at a rail
+(`signoff sim`, 2026-12-21); the fault group itself was not rerun, because `signoff run --only faults`
+starts with a clean run of every row, which did not fit the remaining time, and that attempt emptied the
+clean clone's report, so the per-corner figures of CI are not quoted here. `.ci/run` prints its own wall time on its last line when it passes. `doc/notes/whole-converter-cpu.md` has the device and step choices behind these figures.
 
 ## Running it
 
