@@ -35,6 +35,9 @@ LINE_DELAY_NS = 1.0
 
 # fitted cells: stage cell, instance in the fit deck, cubic correction
 FITS = (("stage1", "xs1", True), ("stage2", "xs2", True), ("stage3", "xs3", False))
+# each fitted cell's ladder in the fit deck: code bus prefix and level node
+LADDERS = {"stage1": "LA", "stage2": "LB", "stage3": "LC"}
+CAL_NODES = {"stage1": "vcala", "stage2": "vcalb", "stage3": "vcalc"}
 
 # slow nodes of each OTA, carried from the fit run into the ramp
 OTA_STATE = ("cmc", "vbn", "rb", "ap", "an")
@@ -179,10 +182,6 @@ def fit_plan():
             plan[cell] += [(start, level, "zero"), (start + PERIOD_NS, level, "both")]
             start += 2 * PERIOD_NS
     return codes, plan, rise(FIT_WARMUP) + 2 * PERIOD_NS * len(LEVELS) + HALF_NS
-
-
-LADDERS = {"stage1": "LA", "stage2": "LB", "stage3": "LC"}
-CAL_NODES = {"stage1": "vcala", "stage2": "vcalb", "stage3": "vcalc"}
 
 
 def fit_deck(env):
