@@ -2,14 +2,20 @@ CONFIG ?= signoff/crest_pipe.toml
 CORNER ?= tt
 BENCH ?= settle
 VINCM ?= 0.6
+SEED ?= 11
+CROSSING_BENCHES = settle ota_loop cmfb_start boot_start cmp_offset ladder_check
 
-.PHONY: help ramp ron cm sim test unit signoff pending clean
+.PHONY: help ramp mismatch ron cm crossings sim test unit signoff pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
 
 ramp: ## whole transistor converter through the 128-step ramp at CORNER
 	signoff sim $(CONFIG) adc_ramp --corner $(CORNER)
+
+mismatch: ## the ramp at tt with one fixed mismatch draw (SEED), every stage fitted in the converter (a recorded run)
+	mkdir -p build
+	ADC_RAMP_SEED=$(SEED) signoff sim $(CONFIG) adc_ramp --corner tt --out build/mismatch | tee build/mismatch.log
 
 ron: ## on-resistance and stress of every switch type (a recorded run, corners set in the deck)
 	mkdir -p build/ron && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/ron/
@@ -19,6 +25,10 @@ cm: ## residue common mode of stages 1 to 4 at tt (a recorded run; VINCM sets th
 	mkdir -p build/cm && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cm/
 	sed -e 's/^.param vincm=.*/.param vincm=$(VINCM)/' -e 's|\.\./spice/|$(CURDIR)/spice/|' benches/residue_cm.sp > build/cm/residue_cm.sp
 	cd build/cm && PDK=ihp-sg13g2 ngspice -b residue_cm.sp | grep -a '_mv =' | tee residue_cm.log
+
+crossings: ## each block's shortest bench where the ranges cross (a recorded run, corners in signoff/crossings.toml)
+	mkdir -p build
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings | tee build/crossings.log
 
 sim: ## one bench (BENCH) at one corner (CORNER)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

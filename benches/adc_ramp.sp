@@ -1,4 +1,4 @@
-* whole converter, ramp conversions @FIRST@ to @LAST@
+* whole converter, @TITLE@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/crest_adc.spice
@@ -22,8 +22,6 @@ VCK CKS 0 pulse(0 {vddd} 2n 100p 100p 12.4n 25n)
 RCK CKS CLK 50
 
 * INPUT
-* This chunk's part of one linear ramp, from its first to its last sampling
-* instant, held outside them
 @INPUT@
 RINP INPS INP 50
 RINN INNS INN 50
@@ -36,34 +34,24 @@ XADC VDD VDDD 0 INP INN VREFP VREFN VCM IBIAS CLK
 @LOADS@
 
 * CALIBRATION LINES
-* Calibration ends in the first conversion: the last level (+15, code 31)
-* and shift (3) fall back to idle (code 16, shift 0) at the start of the
-* second sampling phase, so the threshold taps are seen across the change.
 @CONTROLS@
 
 * START
-* Slow nodes preset to the values that the fit run at this corner reached
+* Slow nodes preset to their running values, from a fit run where there was one
 .ic @PRESET@
 
 .control
 set num_threads=1
-save @SAVES@ v(ibias) vdd#branch vddd#branch vrp#branch vrn#branch vcm#branch
+save @SAVES@ @EXTRASAVES@
 tran 400p @STOP@n uic
 if time[length(time)-1] < @STOP@n - 1n
   echo adc_ramp: transient ended early
   quit 1
 end
-meas tran idd avg vdd#branch from=@FROM@n to=@TO@n
-meas tran iddd avg vddd#branch from=@FROM@n to=@TO@n
-meas tran irp avg vrp#branch from=@FROM@n to=@TO@n
-meas tran irn avg vrn#branch from=@FROM@n to=@TO@n
-meas tran icm avg vcm#branch from=@FROM@n to=@TO@n
-meas tran vib avg v(ibias) from=@FROM@n to=@TO@n
-let power = -(idd*@VDD@ + iddd*@VDDD@ + irp*0.8 + irn*0.4 + icm*0.6) + vib*20u
-echo "power_w = $&power"
+@MEASURES@
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt @SAVES@
+wrdata @DATA@ @SAVES@
 rusage cputime
 .endc
 .end

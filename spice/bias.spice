@@ -1,4 +1,3 @@
-.include bootsw.spice
 .subckt bias VDD VSS IBIAS VCMI IB1 IB2 IB3 IB4 IB5 IB6 IB7 P1 P2 VCM G1 G2
 
 * INPUT DIODE
@@ -32,11 +31,37 @@ XCV VCMI VSS cap_cmim w=36u l=36u
 * CMFB GATES
 * G1 and G2 are VCM plus about 0.9 VDD during P1 and P2, for the CMFB
 * switches of all seven OTAs: 7 x 4 um of gate and about 100 fF of wire on
-* each, hence the large boot capacitor. The bootstraps' own switches are
-* shorted on VCM.
-XBG1 VDD VSS P1 VCM VCM G1 bootsw wsw=28u cboot=52u
-XBG2 VDD VSS P2 VCM VCM G2 bootsw wsw=28u cboot=52u
+* each, hence the large boot capacitor.
+XBG1 VDD VSS P1 VCM G1 gateboost
+XBG2 VDD VSS P2 VCM G2 gateboost
 CWG1 G1 VSS 100f
 CWG2 G2 VSS 100f
 
 .ends bias
+
+* Gate booster of bootsw without its switch. Its level needs no flatness, so
+* its NMOS sit on the substrate: at ff_cold the isolated p-well's diode of a
+* bootsw here stopped the whole-converter transient (timestep too small).
+.subckt gateboost VDD VSS CLK IN G
+
+* CLOCK INVERTER
+XMPI CLKB CLK VDD VDD sg13_lv_pmos w=2.3u l=0.13u
+XMNI CLKB CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* BOOT CAPACITOR
+XCB TOP BOT cap_cmim w=52u l=52u
+
+* PRECHARGE
+XMNB BOT CLKB VSS VSS sg13_lv_nmos w=14u l=0.13u
+XMPT TOP G VDD TOP sg13_lv_pmos w=7u l=0.13u
+
+* BOOST
+XMPP P CLK VDD VDD sg13_lv_pmos w=2.3u l=0.13u
+XMNP P CLK BOT VSS sg13_lv_nmos w=7u l=0.13u
+XMPG G P TOP TOP sg13_lv_pmos w=14u l=0.13u ng=2
+XMNIN IN G BOT VSS sg13_lv_nmos w=9.3u l=0.13u
+
+* GATE DISCHARGE
+XMNG G P BOT VSS sg13_lv_nmos w=9.3u l=0.13u
+
+.ends gateboost

@@ -45,6 +45,17 @@ SHARED_STATE = ("vcmi", "vrefp", "vrefn", "vcm", "t20", "t12", "t16", "t24", "t0
 
 # ramp stage k takes the state of the fit instance at the same clock phase
 STATE_SOURCE = {1: "xs1", 2: "xs2", 3: "xs3", 4: "xs4", 5: "xs3", 6: "xs4", 7: "xs3"}
+# converter nodes that the fit's shared nodes stand for
+SHARED_IN_CONVERTER = {"vcmi": "xadc.vcmi", "vrefp": "vrefp", "vrefn": "vrefn", "vcm": "vcm",
+                       "t20": "xadc.t20", "t12": "xadc.t12", "t16": "xadc.t16", "t24": "xadc.t24",
+                       "t08": "xadc.t08"}
+
+# With a mismatch seed, every stage is fitted in the converter itself, one
+# run a stage, so that the fit and the ramp see the same draw.
+SEED_VARIABLE = "ADC_RAMP_SEED"
+# a device late in the netlist whose draw every run prints, to show that the
+# runs drew alike
+DRAW_PROBE = "@n.xadc.xs7.x1.xa.xmnr.nsg13_lv_nmos[delvto]"
 
 
 class BenchError(RuntimeError):
@@ -57,6 +68,19 @@ def environment():
     if missing:
         raise BenchError(f"run through signoff: {', '.join(missing)} not set")
     return {name: os.environ[name] for name in names}
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch sections of the core MOS
+    and MIM models, and the given seed."""
+    changes = ((r"^(\.lib \S*cornerMOSlv\.lib mos_[a-z]+)\s*$", r"\1_mismatch"),
+               (r"^(\.lib \S*cornerCAP\.lib cap_[a-z]+)\s*$", r"\1_mismatch"),
+               (r"^\.option seed=\S+\s*$", f".option seed={int(seed)}"))
+    for pattern, replacement in changes:
+        text, count = re.subn(pattern, replacement, text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"header: expected one line matching {pattern}, found {count}")
+    return text
 
 
 def fill(template, values):
@@ -175,13 +199,20 @@ def fit_plan():
     conversions (sampling-phase start in ns, level, step), and the end in ns."""
     codes, plan = {}, {}
     for cell, instance, _ in FITS:
-        start = rise(FIT_WARMUP) + (HALF_NS if instance == "xs2" else 0)
-        codes[cell], plan[cell] = [], []
-        for level in LEVELS:
-            codes[cell] += [(start, 0), (start + HALF_NS, level)]
-            plan[cell] += [(start, level, "zero"), (start + PERIOD_NS, level, "both")]
-            start += 2 * PERIOD_NS
+        codes[cell], plan[cell] = level_plan(even=instance == "xs2")
     return codes, plan, rise(FIT_WARMUP) + 2 * PERIOD_NS * len(LEVELS) + HALF_NS
+
+
+def level_plan(even):
+    """Code changes and conversions of one fitted stage (see fit_plan). An
+    even stage samples half a period after an odd one."""
+    start = rise(FIT_WARMUP) + (HALF_NS if even else 0)
+    codes, plan = [], []
+    for level in LEVELS:
+        codes += [(start, 0), (start + HALF_NS, level)]
+        plan += [(start, level, "zero"), (start + PERIOD_NS, level, "both")]
+        start += 2 * PERIOD_NS
+    return codes, plan
 
 
 def fit_deck(env):
@@ -197,9 +228,7 @@ def fit_deck(env):
         preset.update({f"{ota}.cmc": 0.635, f"{ota}.vbn": 0.635, f"{ota}.rb": 0.635,
                        f"{ota}.ap": VCM, f"{ota}.an": VCM})
     state_nodes = list(SHARED_STATE) + [f"xs{k}.x1.xa.{node}" for k in range(1, 5) for node in OTA_STATE]
-    state = "\n".join(f"meas tran state_{n.replace('.', '_')} find v({n}) at={state_at:.3f}n"
-                      for n in state_nodes)
-    state += "\n" + "\n".join(f'echo "state {n} = $&state_{n.replace(".", "_")}"' for n in state_nodes)
+    state = state_measures(state_nodes, state_at)
     saves = " ".join(["v(r1p) v(r1n) v(r2p) v(r2n) v(r3p) v(r3n) v(vrefp) v(vrefn) v(p1e) v(p2e)"]
                      + [f"v({node}p) v({node}n)" for node in CAL_NODES.values()])
     state_saves = " ".join(f"v({n})" for n in state_nodes if n not in ("vrefp", "vrefn"))
@@ -211,12 +240,18 @@ def fit_deck(env):
     return text, plan, state_nodes, saves
 
 
-def phase_edges(table, vddd):
+def state_measures(nodes, at_ns):
+    """ngspice lines that print each node's voltage at one time as 'state NODE'."""
+    lines = [f"meas tran state_{n.replace('.', '_')} find v({n}) at={at_ns:.3f}n" for n in nodes]
+    return "\n".join(lines) + "\n" + "\n".join(f'echo "state {n} = $&state_{n.replace(".", "_")}"' for n in nodes)
+
+
+def phase_edges(table, vddd, prefix=""):
     """Falls of P1E and P2E: the ends of the odd and the even stages' sampling
     phases."""
     t = table["time"]
-    return (pipeline.crossings(t, table["v(p1e)"], vddd / 2, falling=True),
-            pipeline.crossings(t, table["v(p2e)"], vddd / 2, falling=True))
+    return (pipeline.crossings(t, table[f"v({prefix}p1e)"], vddd / 2, falling=True),
+            pipeline.crossings(t, table[f"v({prefix}p2e)"], vddd / 2, falling=True))
 
 
 def next_edge(edges, after_ns):
@@ -226,24 +261,32 @@ def next_edge(edges, after_ns):
     return later[0]
 
 
-def fit_points(folder, plan, saves, vddd):
-    """Level and residue of each fit conversion of each cell, in units of Vref,
-    both read 0.3 ns before the stage's amplify phase ends."""
-    table = pipeline.read_table(folder / "fit" / "fit.txt", ["time"] + saves.split())
+def stage_points(table, plan, even, residue, level, vddd, prefix=""):
+    """Level and residue of each fit conversion of one stage, in units of
+    Vref, both read 0.3 ns before the stage's amplify phase ends. residue and
+    level name the P and N nodes. Also returns Vref at each reading."""
     t = table["time"]
-    p1e, p2e = phase_edges(table, vddd)
+    p1e, p2e = phase_edges(table, vddd, prefix)
+    own, other = (p2e, p1e) if even else (p1e, p2e)
+    sampled = np.array([next_edge(own, start) for start, _, _ in plan])
+    read = np.array([next_edge(other, s * 1e9) for s in sampled]) - 0.3e-9
+
+    def difference(nodes):
+        return pipeline.sample(t, table[f"v({nodes[0]})"], read) - pipeline.sample(t, table[f"v({nodes[1]})"], read)
+
+    vref = difference(("vrefp", "vrefn"))
+    zero = np.array([step == "zero" for _, _, step in plan])
+    return difference(level) / vref, difference(residue) / vref, zero, vref
+
+
+def fit_points(folder, plan, saves, vddd):
+    """Level, residue and zero-input flag of each fit conversion of each cell."""
+    table = pipeline.read_table(folder / "fit" / "fit.txt", ["time"] + saves.split())
     points, vrefs = {}, []
     for cell, instance, _ in FITS:
-        index = instance[-1]
-        own, other = (p2e, p1e) if instance == "xs2" else (p1e, p2e)
-        sampled = np.array([next_edge(own, start) for start, _, _ in plan[cell]])
-        read = np.array([next_edge(other, s * 1e9) for s in sampled]) - 0.3e-9
-        vref = pipeline.sample(t, table["v(vrefp)"], read) - pipeline.sample(t, table["v(vrefn)"], read)
-        cal = CAL_NODES[cell]
-        level = (pipeline.sample(t, table[f"v({cal}p)"], read) - pipeline.sample(t, table[f"v({cal}n)"], read)) / vref
-        residue = (pipeline.sample(t, table[f"v(r{index}p)"], read)
-                   - pipeline.sample(t, table[f"v(r{index}n)"], read)) / vref
-        zero = np.array([step == "zero" for _, _, step in plan[cell]])
+        index, cal = instance[-1], CAL_NODES[cell]
+        level, residue, zero, vref = stage_points(table, plan[cell], instance == "xs2",
+                                                  (f"r{index}p", f"r{index}n"), (f"{cal}p", f"{cal}n"), vddd)
         np.savetxt(folder / f"fit_{cell}_points.txt", np.column_stack([level, residue, zero]), fmt="%.7g",
                    header="level residue zero_input")
         points[cell] = (level, residue, zero)
@@ -262,7 +305,89 @@ def fit_stages(env, folder):
         level, residue, zero = points[cell]
         fits[cell] = pipeline.fit_stage(level[zero], residue[zero], level[~zero], residue[~zero], cubic)
         largest = max(largest, float(np.max(np.abs(residue))))
-    return fits, state, vref, largest, cpu
+    per_stage = [fits["stage1"], fits["stage2"]] + [fits["stage3"]] * 5
+    return fits, per_stage, converter_state(state), vref, largest, cpu
+
+
+def converter_state(state):
+    """The fit run's end state, on the converter's nodes."""
+    converted = {SHARED_IN_CONVERTER[n]: state[n] for n in SHARED_STATE}
+    for k in range(1, STAGES + 1):
+        for node in OTA_STATE:
+            converted[f"xadc.xs{k}.x1.xa.{node}"] = state[f"{STATE_SOURCE[k]}.x1.xa.{node}"]
+    return converted
+
+
+# SELF-MEASUREMENT IN THE CONVERTER
+
+def converter_fit_deck(env, stage):
+    """One stage's self-measurement in the whole converter, with the input at
+    zero and that stage's input and sub-DAC on the ladder. Every such deck
+    and every ramp deck hold the same circuit in the same order, so they draw
+    the same mismatch from one seed."""
+    codes, plan = level_plan(even=stage % 2 == 0)
+    stop = rise(FIT_WARMUP) + 2 * PERIOD_NS * len(LEVELS) + HALF_NS + 2
+    controls = [logic_source(f"{name}{k}", [(0, int(k == stage))]) for name in ("CI", "CD")
+                for k in range(1, STAGES + 1)]
+    controls.append(logic_source("CF", [(0, 0)]))
+    controls.append(bus_sources("CL", 5, [(0, 16)] + [(t, level_code(level)) for t, level in codes]))
+    controls.append(bus_sources("CH", 3, [(0, 0)]))
+    preset = {"xadc.vcmi": 0.549, "vrefp": 0.8, "vrefn": 0.4, "vcm": VCM}
+    for k in range(1, STAGES + 1):
+        ota = f"xadc.xs{k}.x1.xa"
+        preset.update({f"{ota}.cmc": 0.635, f"{ota}.vbn": 0.635, f"{ota}.rb": 0.635,
+                       f"{ota}.ap": VCM, f"{ota}.an": VCM})
+    state_nodes = list(SHARED_IN_CONVERTER.values()) + [f"xadc.xs{k}.x1.xa.{node}"
+                                                        for k in range(1, STAGES + 1) for node in OTA_STATE]
+    saves = (f"v(xadc.r{stage}p) v(xadc.r{stage}n) v(vrefp) v(vrefn) v(xadc.p1e) v(xadc.p2e) "
+             "v(xadc.vcalp) v(xadc.vcaln)")
+    text = converter_deck(env, f"self-measurement of stage {stage}", f"VINP INPS 0 {VCM}\nVINN INNS 0 {VCM}",
+                          "".join(controls), preset, saves,
+                          " ".join(f"v({n})" for n in state_nodes if n not in ("vrefp", "vrefn")),
+                          stop, state_measures(state_nodes, rise(int(stop // PERIOD_NS) - 1) - 2), "fit.txt")
+    return text, plan, state_nodes, saves
+
+
+def same_draw(folder, runs):
+    """Raises unless every run printed the same draw of DRAW_PROBE."""
+    draws = {}
+    for name in runs:
+        for line in (folder / name / "deck.log").read_text().splitlines():
+            if line.strip().lower().startswith(DRAW_PROBE.lower()):
+                draws[name] = line.partition("=")[2].strip()
+    if len(draws) != len(runs) or len(set(draws.values())) != 1:
+        raise BenchError(f"the runs drew different mismatch: {draws}")
+    try:
+        return float(next(iter(draws.values())))
+    except ValueError:
+        raise BenchError(f"cannot read the draw of {DRAW_PROBE}: {draws}") from None
+
+
+def converter_fits(env, folder):
+    """Every stage fitted on its own in the converter, all runs at once.
+    Returns the fits, the end state of stage 1's run, the mean Vref and the
+    largest residue."""
+    decks, layout = {}, {}
+    for stage in range(1, STAGES + 1):
+        decks[f"fit_{stage}"], *layout[stage] = converter_fit_deck(env, stage)
+    outputs, cpu = run_ngspice(folder, decks, 3 * 3600)
+    vddd = float(env["SIGNOFF_VDDD"])
+    per_stage, vrefs, largest, state = [], [], 0.0, None
+    for stage in range(1, STAGES + 1):
+        plan, state_nodes, saves = layout[stage]
+        if state is None:
+            found = figures(outputs[f"fit_{stage}"], [f"state {n}" for n in state_nodes])
+            state = {n: found[f"state {n}"] for n in state_nodes}
+        table = pipeline.read_table(folder / f"fit_{stage}" / "fit.txt", ["time"] + saves.split())
+        level, residue, zero, vref = stage_points(table, plan, stage % 2 == 0,
+                                                  (f"xadc.r{stage}p", f"xadc.r{stage}n"),
+                                                  ("xadc.vcalp", "xadc.vcaln"), vddd, prefix="xadc.")
+        np.savetxt(folder / f"fit_stage{stage}_points.txt", np.column_stack([level, residue, zero]),
+                   fmt="%.7g", header="level residue zero_input")
+        per_stage.append(pipeline.fit_stage(level[zero], residue[zero], level[~zero], residue[~zero], stage <= 2))
+        vrefs.extend(vref)
+        largest = max(largest, float(np.max(np.abs(residue))))
+    return per_stage, state, float(np.mean(vrefs)), largest, cpu
 
 
 # WHOLE CONVERTER
@@ -271,18 +396,21 @@ def ramp_value(index):
     return RAMP_SPAN * 0.4 * (2 * index / (CONVERSIONS - 1) - 1)
 
 
-def ramp_preset(state):
-    preset = {f"v({n})": state[n] for n in SHARED_STATE}
+def converter_deck(env, title, inputs, controls, preset, saves, extra_saves, stop, measures, data):
+    """A deck of the whole converter from benches/adc_ramp.sp. preset maps
+    converter nodes to their start values; every residue starts at VCM."""
+    preset = dict(preset)
     for k in range(1, STAGES + 1):
-        source = STATE_SOURCE[k]
-        for node in OTA_STATE:
-            preset[f"v(xadc.xs{k}.x1.xa.{node})"] = state[f"{source}.x1.xa.{node}"]
-        preset[f"v(xadc.r{k}p)"] = VCM
-        preset[f"v(xadc.r{k}n)"] = VCM
-    preset["v(xadc.vcmi)"] = preset.pop("v(vcmi)")
-    for node in ("t20", "t12", "t16", "t24", "t08"):
-        preset[f"v(xadc.{node})"] = preset.pop(f"v({node})")
-    return " ".join(f"{node}={value:.5f}" for node, value in preset.items())
+        preset.update({f"xadc.r{k}p": VCM, f"xadc.r{k}n": VCM})
+    outputs = [f"D{k}{side}" for k in range(1, STAGES + 1) for side in "HL"] + ["F2", "F1", "F0"]
+    if os.environ.get(SEED_VARIABLE):
+        measures += f"\nprint {DRAW_PROBE}"
+    return fill("adc_ramp.sp", {
+        "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
+        "VDD": env["SIGNOFF_VDD"], "VDDD": env["SIGNOFF_VDDD"], "TITLE": title, "INPUT": inputs,
+        "LOADS": "\n".join(f"XLO{i} LO{i} {node} VDDD 0 sg13g2_inv_1" for i, node in enumerate(outputs)),
+        "CONTROLS": controls, "PRESET": " ".join(f"v({node})={value:.5f}" for node, value in preset.items()),
+        "SAVES": saves, "EXTRASAVES": extra_saves, "STOP": f"{stop:.1f}", "MEASURES": measures, "DATA": data})
 
 
 def ramp_deck(env, first, count, warmup, state):
@@ -290,13 +418,17 @@ def ramp_deck(env, first, count, warmup, state):
     t1 = t0 + PERIOD_NS * (count - 1)
     stop = t1 + 7 * HALF_NS + 4
     low, high = ramp_value(first), ramp_value(first + count - 1)
+    # this chunk's part of one linear ramp, held outside its sampling instants
     source = []
     for node, sign in (("INPS", 1), ("INNS", -1)):
         a, b = VCM + sign * low / 2, VCM + sign * high / 2
         source.append(f"V{node[:3]} {node} 0 pwl(0 {a:.6f} {t0:.3f}n {a:.6f} {t1:.3f}n {b:.6f} "
                       f"{stop:.1f}n {b:.6f})")
     outputs = [f"D{k}{side}" for k in range(1, STAGES + 1) for side in "HL"] + ["F2", "F1", "F0"]
-    loads = "\n".join(f"XLO{i} LO{i} {node} VDDD 0 sg13g2_inv_1" for i, node in enumerate(outputs))
+
+    # Calibration ends in the first conversion: the last level (+15, code 31)
+    # and shift (3) fall back to idle at the start of the second sampling
+    # phase, so the threshold taps are seen across the change.
     drop = rise(1)
     controls = [logic_source(f"{name}{k}", [(0, 0)]) for name in ("CI", "CD") for k in range(1, 8)]
     controls.append(logic_source("CF", [(0, 0)]))
@@ -306,12 +438,16 @@ def ramp_deck(env, first, count, warmup, state):
                      + [f"v(xadc.r{k}{side})" for k in range(1, STAGES + 1) for side in "pn"]
                      + ["v(xadc.p1e)", "v(xadc.p2e)", "v(inp)", "v(inn)", "v(vrefp)", "v(vrefn)",
                         "v(xadc.t20)", "v(xadc.t12)", "v(xadc.t16)"])
-    text = fill("adc_ramp.sp", {
-        "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
-        "VDD": env["SIGNOFF_VDD"], "VDDD": env["SIGNOFF_VDDD"], "FIRST": first, "LAST": first + count - 1,
-        "INPUT": "\n".join(source), "LOADS": loads, "CONTROLS": "".join(controls),
-        "PRESET": ramp_preset(state), "SAVES": saves, "STOP": f"{stop:.1f}",
-        "FROM": f"{t0:.1f}", "TO": f"{t1:.1f}"})
+    power = "\n".join([f"meas tran {name} avg {node} from={t0:.1f}n to={t1:.1f}n" for name, node in
+                        (("idd", "vdd#branch"), ("iddd", "vddd#branch"), ("irp", "vrp#branch"),
+                         ("irn", "vrn#branch"), ("icm", "vcm#branch"), ("vib", "v(ibias)"))]
+                       + [f"let power = -(idd*{env['SIGNOFF_VDD']} + iddd*{env['SIGNOFF_VDDD']} + irp*0.8 "
+                          "+ irn*0.4 + icm*0.6) + vib*20u",
+                          'echo "power_w = $&power"'])
+    text = converter_deck(env, f"ramp conversions {first} to {first + count - 1}", "\n".join(source),
+                          "".join(controls), state, saves,
+                          "v(ibias) vdd#branch vddd#branch vrp#branch vrn#branch vcm#branch",
+                          stop, power, "ramp.txt")
     return text, outputs, saves
 
 
@@ -393,15 +529,28 @@ def main():
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     shutil.copy(kit, folder / ".spiceinit")
 
-    fits, state, fit_vref, largest, fit_cpu = fit_stages(env, folder)
-    for cell, fit in fits.items():
+    seed = os.environ.get(SEED_VARIABLE)
+    if seed is not None and not seed.isdigit():
+        raise BenchError(f"{SEED_VARIABLE} must be a whole number, not '{seed}'")
+    if seed:
+        header = folder / "header_mismatch.spice"
+        header.write_text(mismatch_header(Path(env["SIGNOFF_HEADER"]).read_text(), seed))
+        env["SIGNOFF_HEADER"] = str(header)
+        per_stage, state, fit_vref, largest, fit_cpu = converter_fits(env, folder)
+        fitted = {f"stage{k}": fit for k, fit in enumerate(per_stage, start=1)}
+        print(f"mismatch_seed = {int(seed)}")
+    else:
+        fitted, per_stage, state, fit_vref, largest, fit_cpu = fit_stages(env, folder)
+    for cell, fit in fitted.items():
         for key in ("g", "alpha1", "alpha3"):
             print(f"{cell}_{key} = {fit[key]:.6f}")
     print(f"fit_residue_max_vref = {largest:.4f}")
     print(f"fit_cpu_s = {fit_cpu:.1f}")
-    per_stage = [fits["stage1"], fits["stage2"]] + [fits["stage3"]] * 5
 
     result = ramp(env, folder, state)
+    if seed:
+        runs = [f"fit_{k}" for k in range(1, STAGES + 1)] + [f"ramp_{i}" for i in range(len(CHUNKS))]
+        print(f"probe_delvto_mv = {1e3 * same_draw(folder, runs):.4f}")
     vref = float(np.mean(result["vref"]))
     vin = result["vin"]
     last = pipeline.flash_residue(result["flash"])
