@@ -43,8 +43,8 @@ First review
      - The ladder stays on and only its switch array is gated; the threshold taps are decoupled; stage
        k+1's decision is forced in step 1; an undecided comparator is covered by the redundancy.
      - ``ladder_check`` (own row ``threshold_taps``, 1 mV) reads the taps at every decision while the
-       codes change and after calibration ends; the row is not met (1.09 mV at tt, see
-       ``signoff/pending``). ``adc_ramp`` returns the ladder to its idle code in its first conversion,
+       codes change and after calibration ends; the row is met at every corner (0.030 mV or less,
+       ``signoff sim ... ladder_check`` at the four corners, 2026-12-21). ``adc_ramp`` returns the ladder to its idle code in its first conversion,
        converts from its third, and prints the taps' move at its decisions (``tap_step_mv``). The forced
        decision of step 1 is not built yet.
    * - R4
@@ -176,16 +176,18 @@ Review of the first landing
        stage samples the ladder's idle code); a 10-MOS bootstrap; fits of all three cells in one
        run with a ladder each; two chunks of 64 with four warm-up conversions from a preset taken from
        the fit run at the same corner; a 400 ps step limit.
-     - ``adc_ramp`` in ``signoff/crest_pipe.toml`` at four corners, within 3.6 us of the whole
-       converter and 0.57 us of stage cells; ``tests/test_device_count.py`` (1,914 MOS).
+     - ``adc_ramp`` in ``signoff/blocks.toml`` at four corners, within 3.6 us of the whole
+       converter and 0.57 us of stage cells; ``tests/test_device_count.py`` (1,926 MOS).
    * - F4
      - medium
      - The threshold taps moved 12.9 mV, and the level DACs' current moved VREFP - VREFN.
-     - Most of the move was the bench reading unsettled tap filters; the rest (1.09 mV at tt) is the
-       taps following an 8.7 mV move of Vref from the DACs' code-dependent current. A constant-current
-       window ladder held the taps but its levels did not settle at ss, so it was not taken.
-     - ``ladder_check`` (row ``threshold_taps``, pending); ``adc_ramp`` prints the Vref difference
-       between its fits and its ramp (``vref_shift_mv``).
+     - Most of the move was the bench reading unsettled tap filters; the rest (1.09 mV at tt) was the
+       taps following an 8.7 mV move of Vref from the R-2R DACs' code-dependent current. The flash
+       references now come from a closed resistor ring that draws 0.1 mA at every shift, and the level
+       DACs' legs all meet at their outputs with balance resistors between them, so their current
+       follows the level only. The taps hold within 0.030 mV and Vref within 0.17 mV.
+     - ``ladder_check`` (row ``threshold_taps``, met at the four corners); ``adc_ramp`` prints the
+       Vref difference between its fits and its ramp (``vref_shift_mv``).
    * - F5
      - medium
      - The planted fault costs 7 to 9 minutes of CI.
@@ -216,9 +218,9 @@ the plan's form unworkable.
   until the next one, which covers the whole amplify phase, and D1 to D7 are buffered from the same nodes
   that drive the sub-DAC. An undecided comparator keeps its previous decision rather than reading as 0;
   either is a decision near that comparator's threshold, which the redundancy covers.
-- The ladder's calibration levels and shifted flash references come from R-2R DACs between VREFN and
-  VREFP with their switches at the references. The 32-segment string stays on and gives the threshold
-  taps. The ladder draws 0.61 mA instead of 0.1 mA.
+- The ladder's calibration levels come from two 5-bit DACs between VREFN and VREFP with their switches
+  at the references, and the shifted flash references from a switched 64-segment ring. The 32-segment
+  string stays on and gives the threshold taps. The ladder draws 0.48 mA at tt instead of 0.1 mA.
 - The macro takes per-stage calibration selects (CAL_IN1 to CAL_IN7, CAL_DAC1 to CAL_DAC7, CAL_FLASH)
   and the DAC codes (CAL_LEVEL[4:0], CAL_SHIFT[2:0]) from the engine instead of CAL_EN, CAL_STAGE,
   CAL_PATH and a 3-bit level index; the decoder and registers are the engine's.

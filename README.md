@@ -38,7 +38,7 @@ fails is on `signoff/pending`.
 | cmfb_startup | 1000 ns | 412 ns (ss_hot) | every OTA from each rail, every corner | schematic, `cmfb_start` | met |
 | boot_startup | 500 ns | 37.3 ns | every corner | schematic, `boot_start` | met |
 | comparator_offset | 15 mV sigma | 6.44 mV | tt, 30 fixed seeds (comparator unchanged since 2026-12-20) | schematic, `cmp_offset` | met |
-| threshold_taps (own) | 1 mV | 1.09 mV | tt | schematic, `ladder_check` | pending |
+| threshold_taps (own) | 1 mV | 0.030 mV (ff_cold) | every corner | schematic, `ladder_check` | met |
 | sndr, sfdr, g_agree | 52 dB, 62 dB, 0.3 % | not built | | model | pending |
 | engine_* | | not built | | logic | pending |
 
@@ -58,7 +58,7 @@ Other figures of the same runs (tt unless named):
 | stage-1 gm | 2.73 mS at ss_hot, 3.22 mS at tt | `ota_loop` |
 | bootstrapped switch on-resistance at ss_cold, 0.35 to 0.85 V | 0.98% spread at 24u, 1.4% at 2u | `make ron` |
 | largest voltage across two terminals of a bootstrap device | 1.41 V at ff_cold | `make ron` |
-| crest_adc | 1,914 MOS | `tests/test_device_count.py` |
+| crest_adc | 1,926 MOS | `tests/test_device_count.py` |
 
 The ramp error along the input is `doc/plots/ramp_error.png`, and stage 1 under self-measurement
 `doc/plots/self_measurement_stage1.png`, both drawn by `tools/plots.py` from the `adc_ramp` run above.

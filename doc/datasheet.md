@@ -73,9 +73,9 @@ are made by `tools/plots.py` from the `make ramp` run folder.
 |---|---|---|
 | stage (any scale) | `spice/stage.spice` with `mdac`, `ota`, `cmp`, `decode`, `bootsw` | 225 |
 | flash | `spice/flash2.spice` | 121 |
-| ladder | `spice/ladder.spice` | 112 |
+| ladder | `spice/ladder.spice` | 126 |
 | clock generator | `spice/clkgen.spice` | 76 |
-| bias and shared CMFB gates | `spice/bias.spice` | 30 |
-| whole converter | `spice/crest_adc.spice` | 1,914 |
+| bias and shared CMFB gates | `spice/bias.spice` | 28 |
+| whole converter | `spice/crest_adc.spice` | 1,926 |
 
 `tests/test_device_count.py` counts these from the netlists and holds the whole converter to 2,000.

@@ -50,9 +50,9 @@ Taking out the flash DACs alone (two 39-segment windows, 142 MOS, R-2R level DAC
 
 ## Cost
 
-- The ladder holds 126 MOS (112 before). The converter holds 1,928.
+- The ladder holds 126 MOS (112 before). The converter holds 1,926, with the bias block's two gate boosters two MOS smaller.
 - The switches are wide: 16 ring switches of 80 um, and 116 um of PMOS and 77.5 um of NMOS in each level DAC, with fingers of 5 um at most. That is 1,670 um of switch width against 1,000 um before.
 - The balance resistors carry their current through the leg switches, which moves the levels by a few mV (inside the level error above).
 - The level pair draws a near-constant 0.29 mA at tt, where the R-2R pair drew about 0.19 mA at the idle code and up to 0.5 mA in calibration. The ring's 0.1 mA replaces about 0.33 mA of flash DACs, so the ladder as a whole draws less at every code.
 
-The tap move is now so far below its limit that `signoff` took it for a figure in the wrong unit ("not measured"). The `ladder_check` bench in `signoff/crest_pipe.toml` therefore lists `tap_step_mv` in `as_printed`.
+The tap move is now so far below its limit that `signoff` took it for a figure in the wrong unit ("not measured"). The `ladder_check` bench in `signoff/blocks.toml` therefore lists `tap_step_mv` in `as_printed`.
