@@ -5,7 +5,7 @@ VINCM ?= 0.6
 SEED ?= 11
 CROSSING_BENCHES = settle ota_loop cmfb_start boot_start cmp_offset ladder_check
 
-.PHONY: help ramp mismatch ron cm crossings sim test unit signoff pending clean
+.PHONY: help ramp mismatch ron cm crossings sim layout test unit signoff pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -33,13 +33,18 @@ crossings: ## each block's shortest bench where the ranges cross (a recorded run
 sim: ## one bench (BENCH) at one corner (CORNER)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+layout: ## draw the stage-1 slice into build/stage1.gds (and its leaf cells beside it)
+	mkdir -p build
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/stage1.py
+
 test: unit signoff pending ## everything that CI runs
 
 unit: ## tests of the measurement code
 	python3 -m pytest -q tests
 
-signoff: ## every bench at every corner against the specification
+signoff: layout ## every bench at every corner against the specification, and the drawn stage 1
 	signoff run $(CONFIG)
+	signoff run signoff/stage1.toml
 
 pending: ## rows, cells and faults not met or not built yet
 	@echo "signoff/pending:"

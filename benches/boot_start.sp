@@ -19,7 +19,7 @@ X1 VDD 0 CLK IN OUT G bootsw wsw=24u cboot=35u
 CL OUT 0 1p
 
 * DISCHARGED BOOT CAPACITOR
-.ic v(x1.top)=0 v(x1.bot)=0
+.ic v(x1.x1.top)=0 v(x1.bot)=0
 
 .options method=gear reltol=1e-4
 .control

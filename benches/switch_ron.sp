@@ -48,9 +48,9 @@ ROT vmt outt 10
 XT int clk outt vss sg13_lv_nmos w=5u l=0.13u
 
 .save v(int) v(outt) i(vmt) i(vm40) i(vm24) i(vm10) i(vm2) v(clk) v(vdd) v(vss) v(g40) v(in40)
-+ v(out40) v(xb40.clkb) v(xb40.top) v(xb40.bot) v(xb40.p) v(g24) v(in24) v(out24) v(xb24.clkb)
-+ v(xb24.top) v(xb24.bot) v(xb24.p) v(g10) v(in10) v(out10) v(xb10.clkb) v(xb10.top) v(xb10.bot)
-+ v(xb10.p) v(g2) v(in2) v(out2) v(xb2.clkb) v(xb2.top) v(xb2.bot) v(xb2.p)
++ v(out40) v(xb40.x1.clkb) v(xb40.x1.top) v(xb40.bot) v(xb40.x1.p) v(g24) v(in24) v(out24) v(xb24.x1.clkb)
++ v(xb24.x1.top) v(xb24.bot) v(xb24.x1.p) v(g10) v(in10) v(out10) v(xb10.x1.clkb) v(xb10.x1.top) v(xb10.bot)
++ v(xb10.x1.p) v(g2) v(in2) v(out2) v(xb2.x1.clkb) v(xb2.x1.top) v(xb2.bot) v(xb2.x1.p)
 
 .options method=gear reltol=1e-4
 .control
@@ -140,10 +140,10 @@ tran 10p 205n 25n
 let worst = 0
 let local = 0
 set dn = ( xmpi xmni xmnb xmpt xmpp xmnp xmpg xmnin xmng xmsw )
-set dd = ( xb40.clkb xb40.clkb xb40.bot xb40.top xb40.p xb40.p g40 in40 g40 in40 )
-set dg = ( clk clk xb40.clkb g40 clk clk xb40.p g40 xb40.p g40 )
-set ds = ( vdd vss vss vdd vdd xb40.bot xb40.top xb40.bot xb40.bot out40 )
-set db = ( vdd vss vss xb40.top vdd xb40.bot xb40.top xb40.bot xb40.bot xb40.bot )
+set dd = ( xb40.x1.clkb xb40.x1.clkb xb40.bot xb40.x1.top xb40.x1.p xb40.x1.p g40 in40 g40 in40 )
+set dg = ( clk clk xb40.x1.clkb g40 clk clk xb40.x1.p g40 xb40.x1.p g40 )
+set ds = ( vdd vss vss vdd vdd xb40.bot xb40.x1.top xb40.bot xb40.bot out40 )
+set db = ( vdd vss vss xb40.x1.top vdd xb40.bot xb40.x1.top xb40.bot xb40.bot xb40.bot )
 let k = 1
 while k <= 10
   set j = "$&k"
@@ -185,10 +185,10 @@ if local > worst
 end
 let local = 0
 set dn = ( xmpi xmni xmnb xmpt xmpp xmnp xmpg xmnin xmng xmsw )
-set dd = ( xb24.clkb xb24.clkb xb24.bot xb24.top xb24.p xb24.p g24 in24 g24 in24 )
-set dg = ( clk clk xb24.clkb g24 clk clk xb24.p g24 xb24.p g24 )
-set ds = ( vdd vss vss vdd vdd xb24.bot xb24.top xb24.bot xb24.bot out24 )
-set db = ( vdd vss vss xb24.top vdd xb24.bot xb24.top xb24.bot xb24.bot xb24.bot )
+set dd = ( xb24.x1.clkb xb24.x1.clkb xb24.bot xb24.x1.top xb24.x1.p xb24.x1.p g24 in24 g24 in24 )
+set dg = ( clk clk xb24.x1.clkb g24 clk clk xb24.x1.p g24 xb24.x1.p g24 )
+set ds = ( vdd vss vss vdd vdd xb24.bot xb24.x1.top xb24.bot xb24.bot out24 )
+set db = ( vdd vss vss xb24.x1.top vdd xb24.bot xb24.x1.top xb24.bot xb24.bot xb24.bot )
 let k = 1
 while k <= 10
   set j = "$&k"
@@ -230,10 +230,10 @@ if local > worst
 end
 let local = 0
 set dn = ( xmpi xmni xmnb xmpt xmpp xmnp xmpg xmnin xmng xmsw )
-set dd = ( xb10.clkb xb10.clkb xb10.bot xb10.top xb10.p xb10.p g10 in10 g10 in10 )
-set dg = ( clk clk xb10.clkb g10 clk clk xb10.p g10 xb10.p g10 )
-set ds = ( vdd vss vss vdd vdd xb10.bot xb10.top xb10.bot xb10.bot out10 )
-set db = ( vdd vss vss xb10.top vdd xb10.bot xb10.top xb10.bot xb10.bot xb10.bot )
+set dd = ( xb10.x1.clkb xb10.x1.clkb xb10.bot xb10.x1.top xb10.x1.p xb10.x1.p g10 in10 g10 in10 )
+set dg = ( clk clk xb10.x1.clkb g10 clk clk xb10.x1.p g10 xb10.x1.p g10 )
+set ds = ( vdd vss vss vdd vdd xb10.bot xb10.x1.top xb10.bot xb10.bot out10 )
+set db = ( vdd vss vss xb10.x1.top vdd xb10.bot xb10.x1.top xb10.bot xb10.bot xb10.bot )
 let k = 1
 while k <= 10
   set j = "$&k"
@@ -275,10 +275,10 @@ if local > worst
 end
 let local = 0
 set dn = ( xmpi xmni xmnb xmpt xmpp xmnp xmpg xmnin xmng xmsw )
-set dd = ( xb2.clkb xb2.clkb xb2.bot xb2.top xb2.p xb2.p g2 in2 g2 in2 )
-set dg = ( clk clk xb2.clkb g2 clk clk xb2.p g2 xb2.p g2 )
-set ds = ( vdd vss vss vdd vdd xb2.bot xb2.top xb2.bot xb2.bot out2 )
-set db = ( vdd vss vss xb2.top vdd xb2.bot xb2.top xb2.bot xb2.bot xb2.bot )
+set dd = ( xb2.x1.clkb xb2.x1.clkb xb2.bot xb2.x1.top xb2.x1.p xb2.x1.p g2 in2 g2 in2 )
+set dg = ( clk clk xb2.x1.clkb g2 clk clk xb2.x1.p g2 xb2.x1.p g2 )
+set ds = ( vdd vss vss vdd vdd xb2.bot xb2.x1.top xb2.bot xb2.bot out2 )
+set db = ( vdd vss vss xb2.x1.top vdd xb2.bot xb2.x1.top xb2.bot xb2.bot xb2.bot )
 let k = 1
 while k <= 10
   set j = "$&k"

@@ -1,4 +1,14 @@
 .subckt bootsw VDD VSS CLK IN OUT G wsw=10u cboot=22u
+X1 VDD VSS CLK IN OUT G BOT bootsw_core wsw={wsw} cboot={cboot}
+
+* ISOLATED P-WELL
+* XMSW, XMNIN, XMNP and XMNG sit in one isolbox whose p-well is BOT and whose
+* ring is at VDD. Magic does not extract it, so the drawn stage 1 uses
+* bootsw_core and leaves these diodes out. Its size is an estimate.
+XISO BOT VDD VSS isolbox w=9u l={6u+0.3*wsw}
+.ends bootsw
+
+.subckt bootsw_core VDD VSS CLK IN OUT G BOT wsw=10u cboot=22u
 
 * CLOCK INVERTER
 * The pull-down is minimum size on purpose. CLKB then falls slowly under the
@@ -35,9 +45,4 @@ XMNG G P BOT BOT sg13_lv_nmos w={max(0.5u,wsw/3)} l=0.13u
 * the boot capacitors sized in mdac.spice still fit the gate load.
 XMSW IN G OUT BOT sg13_lv_nmos w={wsw} l=0.4u ng={max(1,ceil(wsw/10u))}
 
-* ISOLATED P-WELL
-* XMSW, XMNIN, XMNP and XMNG sit in one isolbox whose p-well is BOT and whose
-* ring is at VDD. Its size is an estimate until the cell is drawn.
-XISO BOT VDD VSS isolbox w=9u l={6u+0.3*wsw}
-
-.ends bootsw
+.ends bootsw_core

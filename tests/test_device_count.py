@@ -13,7 +13,9 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 
 
 def test_converter_fits_its_device_budget():
-    cells = netlist.read([STDCELLS] + sorted((ROOT / "spice").glob("*.spice")))
+    # the drawn stage 1 (for LVS) has the same devices as the simulated one
+    simulated = [path for path in sorted((ROOT / "spice").glob("*.spice")) if not path.stem.endswith("_drawn")]
+    cells = netlist.read([STDCELLS] + simulated)
     count = netlist.mos_count(cells, "crest_adc")
     print(f"crest_adc holds {count} MOS devices")
     assert 0 < count <= BUDGET

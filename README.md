@@ -69,6 +69,27 @@ cut's 1.83 (`doc/notes/ota-gain.md`). The ramp's causes and their repairs are in
 `doc/notes/ramp-miss.md`; the residue common mode still falls along the pipeline, which is what limits
 the ramp at the other corners (`doc/notes/residue-common-mode.md`).
 
+## Crossings of the ranges
+
+Each block's shortest bench was run once outside CI where the specification's ranges cross, with
+`make crossings` (corners in `signoff/crossings.toml`, which holds no rows). The runs of 2026-12-21 were on
+commit d5c6c6d, and `ladder_check` again on 1415f6c, the commit that brought the present ladder. Every
+figure is inside the limit of its row or block.
+
+| bench, figure (limit) | ss, 1.32 V, -40 C | ff, 1.08 V, 105 C | ss, 1.08 V, 105 C, best-case R and C | ff, 1.32 V, -40 C, worst-case R and C |
+|---|---|---|---|---|
+| settle, t_settle_ns (10) | 7.17 | 7.17 | 7.79 | 6.92 |
+| ota_loop, pm_deg (60) | 100.3 | 102.8 | 103.2 | 100.2 |
+| ota_loop, gain_db and stage-1 gm_ms | 27.3, 3.69 | 25.3, 2.81 | 25.1, 2.64 | 27.4, 3.86 |
+| cmfb_start, settle_ns (1000) | 312 | 337 | 337 | 312 |
+| boot_start, settle_ns (500) | 37.3 | 37.3 | 37.3 | 37.3 |
+| cmp_offset, t_decide_ns at 1 mV (0.5) | 0.26 | 0.22 | 0.39 | 0.15 |
+| ladder_check, tap_step_mv (1) | 0.029 | 0.028 | 0.027 | 0.032 |
+| ladder_check, level unsettled % (0.05) | 0.007 | 0.003 | 0.006 | 0.005 |
+
+`cmp_offset` ran without mismatch there, so it shows the comparator deciding in time and not its
+offset. The whole converter was not run at these crossings.
+
 ## CPU time
 
 | bench | CPU per corner | note |
@@ -103,7 +124,9 @@ every configuration, and the pending list):
     make test
 
 `make help` lists the other targets. `make sim BENCH=settle CORNER=ss_cold` runs one bench at one corner,
-`make ron` the switches' on-resistance and stress, and `make cm` the residue common mode of stages 1 to 4.
+`make ron` the switches' on-resistance and stress, `make cm` the residue common mode of stages 1 to 4,
+`make crossings` each block's shortest bench at the crossings of the ranges, and `make mismatch` the ramp
+at tt with one fixed mismatch draw (`SEED`, 11 by default), every stage fitted in the converter itself.
 `python3 tools/plots.py RUN_FOLDER` redraws the plots from an `adc_ramp` run folder.
 
 ## Tools

@@ -19,3 +19,5 @@ Attempt for the second cause: VBN from a replica of the input pair on the tail (
 The first three rows ran on the MDAC before its D = 0 part was added (Cs/Cf of 9/8), the last two on the present one. With the replica a stage passed on about 0.77 of its input's error instead of 1.1. But the replica shares the tail with the pair, and as VBN settled after each amplify edge its drain voltage moved the split of the tail current, so the residue crept by 0.5% over several nanoseconds. `settle` at ss_hot went from 8.16 ns to 10.8 ns (limit 10), and 12.1 ns with more capacitance on VBN, 10.8 ns with none. The replica was taken out; the switch scaling stays.
 
 The plan's few millivolts are not reached. `adc_ramp` prints every residue's common mode (`cm_r1_mv` to `cm_r7_mv`) at every corner, and the miss is listed. Next steps, not tried: a cascode on the replica's drain so that VBN cannot move its current; matching the replica's and the loads' finger widths at quarter scale; a larger Cc against the 1 pF of load gates, which couples only 0.06 of an output change onto CMC while amplifying.
+
+The cause was then found and four more CMFB structures tried, none of them taken (`doc/notes/residue-common-mode-cmfb-phase.md`): the CMFB regulates the idle phase, while the next stage samples the end of the amplify phase, where the top plates have moved with the input common mode.
