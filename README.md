@@ -23,8 +23,8 @@ CAL_IN, CAL_DAC, CAL_FLASH, CAL_LEVEL, CAL_SHIFT (from the engine) -> each stage
 
 Figures from `signoff sim signoff/crest_pipe.toml BENCH --corner C` on these sources (local runs of
 2026-12-21); the clean-clone CI run of the same sources is recorded under CPU time below. Every figure is
-from transistor-level schematics with estimated wire loads; nothing is drawn or extracted yet, and no row
-is judged on the model, which is not built. The verdict of `signoff run` is SIGNOFF OPEN: every row that
+from transistor-level schematics with estimated wire loads. Stage 1 is drawn (below), but the converter's
+benches do not simulate its extracted netlist yet, and no row is judged on the model, which is not built. The verdict of `signoff run` is SIGNOFF OPEN: every row that
 fails is on `signoff/pending`.
 
 | row | limit | figure | corners | source, run | state |
@@ -68,6 +68,28 @@ part Cz that behaves as D = 0, so alpha1 stays at g/2 and g is 1.94 to 1.97 at t
 cut's 1.83 (`doc/notes/ota-gain.md`). The ramp's causes and their repairs are in
 `doc/notes/ramp-miss.md`; the residue common mode still falls along the pipeline, which is what limits
 the ramp at the other corners (`doc/notes/residue-common-mode.md`).
+
+## Drawn stage 1
+
+`layout/stage1.py` draws the stage-1 slice from the kit's PCells and standard cells (`doc/notes/stage1-layout.md`):
+each side's Cs halves, Cz and Cf as 16 units in a point-symmetric block of one array with a ring of dummies,
+the OTA input pair in ABBA order, the two halves mirrored, every port labelled on Metal3 in the top cell.
+`signoff run signoff/stage1.toml` (run by CI after `make layout`) gives, on 2026-12-21 at commit 22a7f34:
+
+| item | result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation (density and antenna rules not run) |
+| LVS against `spice/stage1_drawn.spice` | match, 272 devices and 131 nets |
+| area (own row `stage1_area`, 30,000 um2) | 38,769 um2, 214.4 by 180.8 um, pending |
+| settle on the extracted stage 1 (own row `stage1_settle`, 10 ns) | 13.1 ns at tt, 12.6 at ss_hot, 12.1 at ss_cold, 13.4 at ff_cold, pending |
+| planted fault: VREFP and VREFN labels swapped | caught by LVS |
+
+The extracted stage 1 misses the settle limit at every corner. Its top plates carry about 77 fF of wiring
+against the 10 fF that the schematic estimated, which lowers the feedback factor, and in the bench's
+conversion 6 the input steps by 0.78 V late in the stretched amplify phase and couples through the drawn
+input switch onto the Cf bottom plate. The converter's benches in `signoff/crest_pipe.toml` therefore still
+simulate the stage-1 schematic with its estimated wire loads, and the rows settle and comparator_offset are
+not yet judged on the extracted stage 1.
 
 ## Crossings of the ranges
 
@@ -141,9 +163,10 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 
 | folder | contents |
 |---|---|
-| `spice/` | one block a file: `stage1`, `stage2`, `stage3`, `flash2`, `ladder`, `bias`, `clkgen` (the leaf cells), their parts `ota`, `mdac`, `bootsw`, `cmp`, `decode`, and the top `crest_adc` |
+| `spice/` | one block a file: `stage1`, `stage2`, `stage3`, `flash2`, `ladder`, `bias`, `clkgen` (the leaf cells), their parts `ota`, `mdac`, `bootsw`, `cmp`, `decode`, the top `crest_adc`, and `stage1_drawn`, the netlist that the drawn stage 1 is compared with |
+| `layout/` | `stage1.py`, the klayout.db script that draws stage 1 (`make layout` writes `build/stage1.gds`) |
 | `benches/` | ngspice decks, one per bench of the configuration (`adc_ramp` fills `adc_fit.sp` and `adc_ramp.sp`), and the recorded runs `switch_ron.sp` and `residue_cm.sp` |
 | `tools/` | the self-measurement fit, the correction, the output word, the stage consistency figure, the device counter, the ramp bench and the plots |
 | `tests/` | tests of `tools/` and the device budget (`tests/faults/` planted bugs) |
-| `signoff/` | the configuration, the copy of the locked limits, the pending list |
+| `signoff/` | `crest_pipe.toml` (the rows, on `blocks.toml`, the leaf cells and their benches), `stage1.toml` (the drawn stage 1), `crossings.toml` (corners of `make crossings`, no rows), the copy of the locked limits, the pending list |
 | `doc/` | design review, design notes |

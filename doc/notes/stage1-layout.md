@@ -82,3 +82,9 @@ extracted one, since Magic does not extract them. They load BOT by about 1% of C
   it to VSS, the other top plate and the bottom plates inside the array.
 - The slice is 214.4 x 180.8 um against the 200 x 150 um target. The trunks take about 20 um on each side and
   the comparators stack in the centre column.
+
+In `signoff run signoff/stage1.toml` (2026-12-21) the extracted stage 1 settles in 13.1 and 4.6 ns at tt,
+12.3 and 12.6 ns at ss_hot, 12.1 and 11.0 ns at ss_cold and 13.4 and 6.6 ns at ff_cold (conversions 6 and 8).
+Conversion 8 sees no input step in its amplify phase and still misses at ss, so the top-plate wiring costs
+settling time at every corner, not only the coupling of the input step. Shorter top-plate runs, or more
+OTA bandwidth for the extra load, come next.
