@@ -3,7 +3,6 @@
 .include @NETLIST@
 .include @ROOT@/spice/crest_adc.spice
 .options method=gear reltol=1e-3
-@OPTIONS@
 .param vdd=@VDD@ vddd=@VDDD@
 
 * SUPPLIES AND REFERENCES

@@ -56,10 +56,6 @@ SEED_VARIABLE = "ADC_RAMP_SEED"
 # a device late in the netlist whose draw every run prints, to show that the
 # runs drew alike
 DRAW_PROBE = "@n.xadc.xs7.x1.xa.xmnr.nsg13_lv_nmos[delvto]"
-# With one draw, the run that fits stage 2 stopped at 7.97 ns with timestep too
-# small in an isolated-well diode of stage 1. More Newton iterations a time
-# point let such runs converge without a smaller step.
-MISMATCH_OPTIONS = ".options itl4=100"
 
 
 class BenchError(RuntimeError):
@@ -407,13 +403,11 @@ def converter_deck(env, title, inputs, controls, preset, saves, extra_saves, sto
     for k in range(1, STAGES + 1):
         preset.update({f"xadc.r{k}p": VCM, f"xadc.r{k}n": VCM})
     outputs = [f"D{k}{side}" for k in range(1, STAGES + 1) for side in "HL"] + ["F2", "F1", "F0"]
-    options = ""
     if os.environ.get(SEED_VARIABLE):
         measures += f"\nprint {DRAW_PROBE}"
-        options = MISMATCH_OPTIONS
     return fill("adc_ramp.sp", {
         "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
-        "VDD": env["SIGNOFF_VDD"], "VDDD": env["SIGNOFF_VDDD"], "TITLE": title, "OPTIONS": options, "INPUT": inputs,
+        "VDD": env["SIGNOFF_VDD"], "VDDD": env["SIGNOFF_VDDD"], "TITLE": title, "INPUT": inputs,
         "LOADS": "\n".join(f"XLO{i} LO{i} {node} VDDD 0 sg13g2_inv_1" for i, node in enumerate(outputs)),
         "CONTROLS": controls, "PRESET": " ".join(f"v({node})={value:.5f}" for node, value in preset.items()),
         "SAVES": saves, "EXTRASAVES": extra_saves, "STOP": f"{stop:.1f}", "MEASURES": measures, "DATA": data})
