@@ -91,6 +91,28 @@ input switch onto the Cf bottom plate. The converter's benches in `signoff/crest
 simulate the stage-1 schematic with its estimated wire loads, and the rows settle and comparator_offset are
 not yet judged on the extracted stage 1.
 
+## Mismatch run
+
+`make mismatch` runs `adc_ramp` at tt with one fixed draw of the kit's MOS and MIM mismatch (`SEED`, 11 by
+default). Each stage is then fitted in the whole converter itself, one run a stage with the input at zero and
+that stage's input and sub-DAC on the ladder, because a separate deck of stage cells would draw other
+devices. Every fit run and ramp run holds the same circuit in the same order, so they draw alike, and the
+bench checks it: each run prints the draw of one device in stage 7 and the bench stops if any differs (a check
+by hand on two such decks gave the same draws for devices in stages 1 and 7 and the bias block).
+
+The run has not completed. Three attempts, all at seed 11 on 2026-12-21, stopped in the run that fits stage 2,
+at 7.97 ns, with "timestep too small" in a diode of an isolated p-well of a stage-1 bootstrap:
+
+| commit | change | where it stopped |
+|---|---|---|
+| 1415f6c | first run | input bootstrap's well, `xs1.x1.xm.xbip.xiso` |
+| 22a7f34 | stage 1 restructured for LVS (same devices) | the same |
+| 080af49 | 100 Newton iterations a time point (`itl4`), taken out again | level bootstrap's well, `xs1.x1.xm.xwcn` |
+
+In the first two attempts the fit runs of stages 1 and 7 reached their ends; the others were not looked at. The same whole-converter deck at tt without mismatch runs through
+(`adc_ramp` above), and the same stop at ff_cold in the bias block's boosters went away when they left the
+isolated well. No figure of the calibration under mismatch exists yet.
+
 ## Crossings of the ranges
 
 Each block's shortest bench was run once outside CI where the specification's ranges cross, with
