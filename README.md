@@ -21,17 +21,18 @@ CAL_IN, CAL_DAC, CAL_FLASH, CAL_LEVEL, CAL_SHIFT (from the engine) -> each stage
 
 ## Results
 
-Figures from `signoff sim signoff/crest_pipe.toml BENCH --corner C` on these sources (local runs of
-2026-12-21); the clean-clone CI run of the same sources is recorded under CPU time below. Every figure is
+Figures from `signoff sim signoff/crest_pipe.toml BENCH --corner C` (local runs of 2026-12-21; `adc_ramp`
+at tt on commit 22a7f34, whose circuit is the present one, the other rows on the circuit before the
+ladder and bias changes of this day unless named); the clean-clone CI run of the same sources is recorded under CPU time below. Every figure is
 from transistor-level schematics with estimated wire loads. Stage 1 is drawn (below), but the converter's
 benches do not simulate its extracted netlist yet, and no row is judged on the model, which is not built. The verdict of `signoff run` is SIGNOFF OPEN: every row that
 fails is on `signoff/pending`.
 
 | row | limit | figure | corners | source, run | state |
 |---|---|---|---|---|---|
-| ramp_typical | 3 LSB | 1.84 LSB (5.42 LSB uncorrected) | tt | schematic, `adc_ramp` | met |
-| ramp | 3 LSB | 1.84 LSB at tt | every corner in CI; ff_cold gave no value | schematic, `adc_ramp` | met at tt; pending at the others |
-| power | 10 mW | 3.04 mW | tt | schematic, `adc_ramp` | met |
+| ramp_typical | 3 LSB | 1.70 LSB (4.53 LSB uncorrected) | tt | schematic, `adc_ramp` | met |
+| ramp | 3 LSB | 1.70 LSB at tt | every corner in CI | schematic, `adc_ramp` | met at tt; pending at the others |
+| power | 10 mW | 2.97 mW | tt | schematic, `adc_ramp` | met |
 | settle | 10 ns | 8.16 ns (ss_hot) | every corner in CI, ss_hot quoted from a local run | schematic, `settle` | met |
 | settle_50 (stretch) | 0.1 % | 0.066 % (ss_hot) | every corner in CI | schematic, `settle_50` | met |
 | phase_margin | 60 deg | 100.5 deg (ff_cold) | every OTA at every corner | schematic, `ota_loop` | met |
@@ -46,14 +47,14 @@ Other figures of the same runs (tt unless named):
 
 | figure | value | run |
 |---|---|---|
-| stage1 g, alpha1, alpha3 by self-measurement | 1.9685, 0.9868, 0.0220 | `adc_ramp` |
-| stage2 g, alpha1, alpha3 | 1.9621, 0.9807, 0.0169 | `adc_ramp` |
-| stage3 cell g, alpha1 (used for stages 3 to 7) | 1.9374, 0.9681 | `adc_ramp` |
-| largest residue of the fit | 0.959 Vref | `adc_ramp` |
-| each stage against its own coefficients, referred to the input | 1.14 LSB (stage 1) to 0.02 LSB (stage 7) | `adc_ramp` |
-| residue common mode, stages 1 to 7 | 595, 590, 584, 574, 563, 551, 522 mV | `adc_ramp` |
-| VREFP - VREFN, ramp against fits | 1.7 mV | `adc_ramp` |
-| threshold taps at the decisions after calibration ends | 0.21 mV | `adc_ramp` |
+| stage1 g, alpha1, alpha3 by self-measurement | 1.9601, 0.9805, 0.0148 | `adc_ramp` |
+| stage2 g, alpha1, alpha3 | 1.9556, 0.9773, 0.0125 | `adc_ramp` |
+| stage3 cell g, alpha1 (used for stages 3 to 7) | 1.9373, 0.9682 | `adc_ramp` |
+| largest residue of the fit | 0.891 Vref | `adc_ramp` |
+| each stage against its own coefficients, referred to the input | 0.75 LSB (stage 1) to 0.02 LSB (stage 7) | `adc_ramp` |
+| residue common mode, stages 1 to 7 | 596, 592, 587, 580, 570, 560, 534 mV | `adc_ramp` |
+| VREFP - VREFN, ramp against fits | 0.08 mV | `adc_ramp` |
+| threshold taps at the decisions after calibration ends | 0.36 mV (read among the warm-up's start-up transients) | `adc_ramp` |
 | OTA DC gain | 24.7 dB (ss_hot) to 27.6 dB (ff_cold), 26.7 dB at tt | `ota_loop` |
 | stage-1 gm | 2.73 mS at ss_hot, 3.22 mS at tt | `ota_loop` |
 | bootstrapped switch on-resistance at ss_cold, 0.35 to 0.85 V | 0.98% spread at 24u, 1.4% at 2u | `make ron` |
@@ -64,7 +65,7 @@ The ramp error along the input is `doc/plots/ramp_error.png`, and stage 1 under 
 `doc/plots/self_measurement_stage1.png`, both drawn by `tools/plots.py` from the `adc_ramp` run above.
 
 Every capacitor of a stage samples the input, and only Cs takes the sub-DAC, with Cs equal to Cf plus a
-part Cz that behaves as D = 0, so alpha1 stays at g/2 and g is 1.94 to 1.97 at tt instead of the first
+part Cz that behaves as D = 0, so alpha1 stays at g/2 and g is 1.94 to 1.96 at tt instead of the first
 cut's 1.83 (`doc/notes/ota-gain.md`). The ramp's causes and their repairs are in
 `doc/notes/ramp-miss.md`; the residue common mode still falls along the pipeline, which is what limits
 the ramp at the other corners (`doc/notes/residue-common-mode.md`).
@@ -138,7 +139,8 @@ offset. The whole converter was not run at these crossings.
 
 | bench | CPU per corner | note |
 |---|---|---|
-| adc_ramp | 470 s for the fit (0.57 us of three stage cells and their load) and 4,484 s for the ramp (two chunks, 3.56 us of the converter), 83 CPU-minutes at tt, 59 minutes of wall time on a shared machine | `signoff sim ... adc_ramp --corner tt`, 2026-12-21 |
+| adc_ramp | 543 s for the fit (0.57 us of three stage cells and their load) and 4,681 s for the ramp (two chunks, 3.56 us of the converter), 87 CPU-minutes at tt, 58 minutes of wall time on a machine shared with other runs | `signoff sim ... adc_ramp --corner tt`, commit 22a7f34, 2026-12-21 |
+| settle on the extracted stage 1 (`signoff/stage1.toml`) | about 100 s a corner, with DRC 19 s, LVS 5 s and extraction 5 s | `signoff run signoff/stage1.toml`, 414 s of wall time for its rows |
 | settle, settle_50 | about 3 CPU-minutes | one stage-1/stage-2 transient each |
 | cmp_offset | about 40 s a sample, 30 samples at tt | |
 | ladder_check | about 60 s | |

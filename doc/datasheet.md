@@ -45,16 +45,17 @@ two's-complement word with two bits below the 9-bit LSB (LSB/4 = Vref/1024), sat
 ## Measured
 
 All figures are from transistor-level schematics with estimated wire loads, from the local runs of
-2026-12-21 described in the README. Nothing is drawn or extracted yet.
+2026-12-21 described in the README. Stage 1 is drawn, and its extracted netlist does not yet meet the
+settling row (README, Drawn stage 1), so none of these figures comes from it.
 
 | figure | value |
 |---|---|
 | stage-1 residue settling to 0.1% from the P2 edge | 8.16 ns at ss_hot |
 | residue amplifier DC gain, phase margin | 24.7 to 27.6 dB, 100 deg or more |
 | comparator offset | 6.4 mV sigma, 30 seeds at tt |
-| stage-1 g, alpha1, alpha3 by self-measurement at tt | 1.9685, 0.9868, 0.0220 |
-| 128-step ramp, worst error of the corrected word at tt | 1.84 LSB (5.42 LSB uncorrected) |
-| power at tt | 3.04 mW |
+| stage-1 g, alpha1, alpha3 by self-measurement at tt | 1.9601, 0.9805, 0.0148 |
+| 128-step ramp, worst error of the corrected word at tt | 1.70 LSB (4.53 LSB uncorrected) |
+| power at tt | 2.97 mW |
 
 ![Self-measurement of stage 1](plots/self_measurement_stage1.png)
 

@@ -12,4 +12,4 @@ The first whole-converter ramp at tt converted every step, and the correction wi
 
 ## Where it stands
 
-At tt the corrected ramp now lands within 1.84 LSB (5.42 LSB uncorrected), and every stage agrees with its own coefficients within 1.14 LSB referred to the input (`signoff sim signoff/crest_pipe.toml adc_ramp --corner tt`, 2026-12-21, plot `doc/plots/ramp_error.png`). The residue common mode still falls from 595 mV at stage 1 to 522 mV at stage 7. At ss_cold, where the comparators' input pairs have the least overdrive, a development run before the last repairs gave 9.55 LSB, with stages 5 to 7 tripping far from their thresholds and residues reaching 1 Vref. The row `ramp` stays pending at the corners other than tt until the common mode is held.
+At tt the corrected ramp now lands within 1.84 LSB (5.42 LSB uncorrected), and every stage agrees with its own coefficients within 1.14 LSB referred to the input (`signoff sim signoff/crest_pipe.toml adc_ramp --corner tt`, 2026-12-21). With the present ladder, whose level DACs draw a current that follows the level only, it lands within 1.70 LSB (4.53 LSB uncorrected), stage 1 agrees with its coefficients within 0.75 LSB and the common mode falls to 534 mV at stage 7 (the same command at commit 22a7f34, plot `doc/plots/ramp_error.png`). The residue common mode still falls from 595 mV at stage 1 to 522 mV at stage 7. At ss_cold, where the comparators' input pairs have the least overdrive, a development run before the last repairs gave 9.55 LSB, with stages 5 to 7 tripping far from their thresholds and residues reaching 1 Vref. The row `ramp` stays pending at the corners other than tt until the common mode is held.

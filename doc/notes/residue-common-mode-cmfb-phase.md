@@ -48,3 +48,107 @@ Every figure comes from `residue_cm` at tt (ten conversions, plain ngspice) and 
 
 - Find F's slow mode before sizing it. The amplify set takes its reference from the idle output common mode, so the two sets may partly cancel each other's correction from one conversion to the next. A run of a few hundred nanoseconds of the `cmfb_start` stages with a top-plate step in the amplify phase should show the rate per conversion faster than `residue_cm`.
 - If F converges, check `ota_loop`, `cmfb_start` and `settle` at every corner. The amplify phase carries 60 fF more per output than now.
+
+## F2's slow mode
+
+We looked for the slow mode in three decks, all at tt:
+- `benches/cm_step.sp` is one stage-1 OTA with the `cmfb_start` load. Cf stays on the output and the top plates are reset to VCMI while idle. The sampling capacitors' bottom plates sit `dcm` below VCM while idle, so a `dcm` of 30 mV raises the amplify-phase top plates by about 9 mV, as a 0.57 V input does. It runs 25 conversions in 10 s.
+- A shortened `residue_cm`, with stages 1 to 3 only and the ladder taps from sources, repeats the full deck's drift in about 200 s instead of 390 s (a development deck, not kept).
+- `residue_cm` and `settle` as they are, with the candidate OTAs below (development netlists, not kept in the project).
+
+### Cause
+
+The two sets do not undo each other's correction. The amplify set carries the idle-phase error into the amplify phase unchanged, and only the idle set corrects it. If the load gates held CMC at the voltage that each phase needs, a conversion would leave Cc/(Cc + Cr) of the error, 0.25 for F2.
+
+They do not hold it while amplifying. Through Cf the top plates follow the output common mode, and the tail turns that into current, so CMC must move by 0.29 mV per mV of output (A = 3.4 from CMC to the output, read over conversions 6 to 9 of the short deck). The 1 pF of load gates (Cg) takes a share of every correction. The replica's VBN follows the same top plates (k = 0.37 mV per mV), so the idle set's reference moves with the error that it corrects. To first order the error left after each conversion is
+
+    rho = (Cc + Ca) / (Cc + Ca + (Cg + Cc + Ca)/A)  x  ((Cg + Cc)/A + Cc + k Cr) / (Cc + Cr)
+
+with Cc, Ca and Cr the totals on CMC of the fixed capacitors, the amplify set and the idle set (120, 120 and 356 fF in F2). The first factor is what the amplify phase keeps of the idle error, and the second is what the next idle phase hands back.
+
+| design | Cc (fF) | Ca (fF) | Cr (fF) | rho, model | rho, short deck |
+|---|---|---|---|---|---|
+| F2 | 120 | 120 | 356 | 0.49 | 0.55 to 0.7 |
+| N1: F2 without Cc | 0 | 120 | 356 | 0.32 | 0.45 to 0.6 |
+| N2: N1 with Ca = Cr | 0 | 356 | 356 | 0.56 | 0.70 to 0.75 |
+
+The model reads 0.1 to 0.25 low, but it ranks the designs correctly. The present CMFB leaves about 0.5 in the same deck. F2 also starts far out: the disturbed start put stage 1's idle output near 800 mV, and at about 0.6 per conversion several millivolts are left after ten conversions.
+
+The same gate charge sets the steady state, which is why F2 is not exact. Solving both phases' charge balance with the top plates moved by d in the amplify phase gives
+
+    output change = M g d / (1 - M/A),   M = Cg (Ca - Cr) / (Cr (Cc + Ca))
+
+where g is the gate change per mV of top plate (0.51 at tt). It is zero only for Ca = Cr. F2's argument held only with the gates at a fixed voltage. `cm_step` confirms it:
+
+| design | output, dcm 0 (mV) | output, dcm 30 mV (mV) | change (mV) | top-plate change (mV) |
+|---|---|---|---|---|
+| present | 595.0 | 575.6 | -19.4 | 8.9 |
+| F2 | 606.1 | 599.1 | -7.0 | 9.8 |
+| N1 | 607.7 | 598.5 | -9.2 | 8.8 |
+| F5: F2 with Ca = Cr | 602.5 | 602.9 | +0.4 | 10.6 |
+| N2 | 602.8 | 603.4 | +0.6 | 10.1 |
+
+Outputs are at the end of the amplify phase of conversion 24. So Ca = Cr removes the dependence on the top plates, but it raises rho to 0.64 (F5) or 0.56 (N2) in the model and puts three to four times the present amplify-phase load on each output.
+
+### Edge capture in the MDAC
+
+In the MDAC the outputs are kicked at every phase edge, by the next stage's sampling switches and the flip-around switches. The sets leave CMC on GA and GS, which fall after those kicks. With N1 in the short deck at 0.60 V, stage 1's output common mode had fallen by 27 mV when XSRA opened, so each conversion the amplify set took away about 2.8 fC more than its value at rest, and the output settled near 621 mV. `cm_step` has no such kicks.
+
+To check this, XSRA and XSRB of stage 1 only were driven from two extra gate boosters on P2E and P1E in the short deck, so that they open before the kicks. At the end of the tenth amplify phase, stage 1's output common mode was:
+
+| design | CMC switches | 0.57 V | 0.60 V |
+|---|---|---|---|
+| present | GA, GS | 561.5 | |
+| F2 | GA, GS | 606.1 | 626.5 |
+| F2 | early | 587.5 | 607.2 |
+| N1 | GA, GS | 594.3 | 621.2 |
+| N1 | early | 578.4 | 604.6 |
+| N2 | early | 607.4 | 607.5 |
+
+The early gates remove 16 to 19 mV of offset. With Ca below Cr the dependence on the input common mode stays (20 to 26 mV for 30 mV), as the sizing above predicts. With Ca = Cr and early gates it is gone. In a 412 ns run, stage 1 of N2 read 599.4 and 601.8 mV at the 16th conversion and was within 4 mV from the 11th. Stage 2 kept the normal gates and drifted to 636 mV, as expected from the edge capture.
+
+### Runs
+
+Two designs were run through the sign-off benches at the corners in the brief, both with 3 more MOS per OTA than the present one (19 instead of 16):
+- N1 is F2 without Cc. It fits the present ports.
+- E is N2 with XSRA and XSRB on two new gates, GAE and GSE, which rise with GA and GS and fall with the early phases. In the runs below they come from two more `gateboost` instances on P1E and P2E in the deck, and the stages pass them on. In the design the bias block would make them, with 18 more MOS there.
+
+N1 has 317 um2 of MIM per OTA at scale 1 and E has 475 um2, against 513 um2 now (the VBN capacitor goes).
+
+| run | design | input CM | r1 | r2 | r3 | r4 | worst (mV) |
+|---|---|---|---|---|---|---|---|
+| `residue_cm` tt | N1 | 0.57 | 595.0 | 616.4 | 627.0 | 633.2 | 33.2 |
+| `residue_cm` tt | N1 | 0.60 | 621.8 | 637.8 | 643.8 | 644.4 | 44.4 |
+| `residue_cm` tt | F2 | 0.60 | 627.4 | 640.4 | 636.2 | 634.5 | 40.4 |
+| `residue_cm` tt | E | 0.57 | 602.6 | 594.4 | 601.0 | 608.1 | 8.1 |
+| `residue_cm` tt | E | 0.60 | 603.4 | 594.7 | 601.9 | 608.4 | 8.4 |
+
+E holds every residue within 8.4 mV of 600 mV, and the residues move by less than 1 mV when the input common mode moves by 30 mV.
+
+| `settle` at ss_hot | conversion 6 (ns) | conversion 8 (ns) |
+|---|---|---|
+| present | 8.03 | 8.16 |
+| N1 | 12.20 | 7.89 |
+| E | 10.41 | 8.75 |
+
+The limit is 10 ns. N1 ran through `signoff sim`, and E through the same deck with the extra boosters and ports. E misses at conversion 6, where the common mode is still recovering from the disturbed start. At conversion 8 it is 0.6 ns slower than now, which is the cost of 180 fF instead of 60 fF per output while amplifying.
+
+With both sets at 120 fF per output instead (E4), `settle` at ss_hot printed 12.78 ns at conversion 6 and 8.17 ns at conversion 8. `residue_cm` at 0.57 V gave 609.9, 591.2, 592.6 and 603.2 mV, but r4's difference read -112 mV instead of about -165 mV, which we did not look into. Smaller sets slow the loop and cost more at conversion 6 than they save at conversion 8.
+
+E was also run through `ota_loop` and `cmfb_start` while `settle` was still running, because both take under a minute (plain ngspice, corner lines changed, GAE and GSE tied to GA and GS):
+
+| run | figure | E | present |
+|---|---|---|---|
+| `ota_loop` ss_hot | pm_deg | 102.7 to 103.0 | 103.4 to 103.7 |
+| `ota_loop` ss_hot | ugf_mhz | 144 to 149 | 164 to 168 |
+| `ota_loop` ss_hot | gm_ms | 2.73 | 2.73 |
+| `ota_loop` ff_cold | pm_deg | 100.1 to 100.3 | 100.5 to 100.7 |
+| `ota_loop` ff_cold | ugf_mhz | 234 to 243 | 266 to 273 |
+| `cmfb_start` ss_hot | settle_ns | 187 to 462 | |
+
+Its final common mode in `cmfb_start` was 609 to 610 mV.
+
+### Next steps
+
+- Make GAE and GSE in the bias block and add the ports to `stage` and the stage wrappers.
+- Get `settle` under 10 ns at conversion 6. E's loop leaves 0.5 to 0.6 of its error per conversion in the short deck (0.7 to 0.75 without the early gates), because the 1 pF of load gates meets an amplify-phase gain of only 3.4. Shorter loads would help but cost gain (see `ota-gain.md`). Another option is to start CMC near VBN in the first conversions.
