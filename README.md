@@ -21,9 +21,8 @@ CAL_IN, CAL_DAC, CAL_FLASH, CAL_LEVEL, CAL_SHIFT (from the engine) -> each stage
 
 ## Results
 
-Figures from `signoff sim signoff/crest_pipe.toml BENCH --corner C` (local runs of 2026-12-21; `adc_ramp`
-at tt on commit 22a7f34, whose circuit is the present one, the other rows on the circuit before the
-ladder and bias changes of this day unless named); the clean-clone CI run of the same sources is recorded under CPU time below. Every figure is
+Figures from the clean-clone run of `.ci/run` on commit 131917e (2026-12-21), whose circuit is the present
+one, unless a local run is named; CI's wall time is recorded under CPU time below. Every figure is
 from transistor-level schematics with estimated wire loads. Stage 1 is drawn (below), but the converter's
 benches do not simulate its extracted netlist yet, and no row is judged on the model, which is not built. The verdict of `signoff run` is SIGNOFF OPEN: every row that
 fails is on `signoff/pending`.
@@ -31,17 +30,22 @@ fails is on `signoff/pending`.
 | row | limit | figure | corners | source, run | state |
 |---|---|---|---|---|---|
 | ramp_typical | 3 LSB | 1.70 LSB (4.53 LSB uncorrected) | tt | schematic, `adc_ramp` | met |
-| ramp | 3 LSB | 1.70 LSB at tt | every corner in CI | schematic, `adc_ramp` | met at tt; pending at the others |
+| ramp | 3 LSB | 1.70 (tt), 7.66 (ss_hot), 4.65 (ss_cold), 1.71 (ff_cold) LSB | every corner | schematic, `adc_ramp` | pending: missed at ss_hot and ss_cold |
 | power | 10 mW | 2.97 mW | tt | schematic, `adc_ramp` | met |
-| settle | 10 ns | 8.16 ns (ss_hot) | every corner in CI, ss_hot quoted from a local run | schematic, `settle` | met |
-| settle_50 (stretch) | 0.1 % | 0.066 % (ss_hot) | every corner in CI | schematic, `settle_50` | met |
+| settle | 10 ns | 8.16 ns (ss_hot) | every corner | schematic, `settle` | met |
+| settle_50 (stretch) | 0.1 % | 0.066 % (ss_hot) | every corner | schematic, `settle_50` | met |
 | phase_margin | 60 deg | 100.5 deg (ff_cold) | every OTA at every corner | schematic, `ota_loop` | met |
 | cmfb_startup | 1000 ns | 412 ns (ss_hot) | every OTA from each rail, every corner | schematic, `cmfb_start` | met |
 | boot_startup | 500 ns | 37.3 ns | every corner | schematic, `boot_start` | met |
-| comparator_offset | 15 mV sigma | 6.44 mV | tt, 30 fixed seeds (comparator unchanged since 2026-12-20) | schematic, `cmp_offset` | met |
-| threshold_taps (own) | 1 mV | 0.030 mV (ff_cold) | every corner | schematic, `ladder_check` | met |
+| comparator_offset | 15 mV sigma | 6.44 mV | tt, 30 fixed seeds | schematic, `cmp_offset` | met |
+| threshold_taps (own) | 1 mV | 0.030 mV (worst corner) | every corner | schematic, `ladder_check` | met |
 | sndr, sfdr, g_agree | 52 dB, 62 dB, 0.3 % | not built | | model | pending |
 | engine_* | | not built | | logic | pending |
+
+`adc_ramp` at tt gave the same figures in a local run on commit 22a7f34. At ss_hot and ss_cold the
+consistency figures name stage 1 (5.0 and 3.3 LSB from its own coefficients, stages 2 to 7 within 0.9
+LSB), whose large-signal residue there is not held by the cubic fitted on the calibration levels
+(`doc/notes/ramp-miss.md`).
 
 Other figures of the same runs (tt unless named):
 
@@ -147,15 +151,13 @@ offset. The whole converter was not run at these crossings.
 | cmfb_start | about 40 s | |
 | ota_loop, boot_start | a few seconds | |
 
-`.ci/run` on a clean clone of commit de94545 (2026-12-21, empty HOME, a copy of `shared` beside it) ran
-for 68 minutes to its verdict, 4,055 s of it in the rows: 34 unit tests passed, the lock passed, and the
-rows were OPEN with 7 of 21 items passed and every failure on `signoff/pending`. It ended in SIGNOFF FAIL
-only because the planted fault's patch had lost its first lines, which say that it is a deliberate test
-bug, when it was regenerated for the new stage file; the next commit restores them. With the header restored the
-patch applies, and `settle` at tt on a patched copy misses at 20.5 ns with the residue at a rail
-(`signoff sim`, 2026-12-21); the fault group itself was not rerun, because `signoff run --only faults`
-starts with a clean run of every row, which did not fit the remaining time, and that attempt emptied the
-clean clone's report, so the per-corner figures of CI are not quoted here. `.ci/run` prints its own wall time on its last line when it passes. `doc/notes/whole-converter-cpu.md` has the device and step choices behind these figures.
+`.ci/run` on a clean clone of commit 131917e (2026-12-21, empty HOME, a copy of `shared` beside it, nothing
+else running) passed in 4,239 s (70.7 minutes), over the 60-minute aim: 46 unit tests passed, the lock
+passed, `signoff/crest_pipe.toml` was SIGNOFF OPEN with 8 of 21 items passed (3,914 s of rows and 315 s for
+the planted fault) and `signoff/stage1.toml`, run beside it, SIGNOFF OPEN (676 s of rows), with every
+failure on `signoff/pending`. `adc_ramp` took 5,269, 5,168, 5,515 and 5,504 CPU-seconds at tt, ss_hot,
+ss_cold and ff_cold; the four corners' two chunks each fill the eight cores for about 45 minutes, which
+sets CI's length. The earlier run on commit de94545 took 68 minutes. `doc/notes/whole-converter-cpu.md` has the device and step choices behind these figures.
 
 ## Running it
 
