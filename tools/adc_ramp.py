@@ -25,6 +25,8 @@ WARMUPS = (4, 4)
 RAMP_SPAN = 0.9           # of full scale, each way
 VCM = 0.6
 STAGES = 7
+# digital outputs of the converter, each loaded by an inverter
+OUTPUTS = [f"D{k}{side}" for k in range(1, STAGES + 1) for side in "HL"] + ["F2", "F1", "F0"]
 
 # calibration levels in Vref/16, in the order the fit applies them
 LEVELS = (15, -1, 8, -12, 4, -15, 1, -8, 12, -4)
@@ -402,13 +404,12 @@ def converter_deck(env, title, inputs, controls, preset, saves, extra_saves, sto
     preset = dict(preset)
     for k in range(1, STAGES + 1):
         preset.update({f"xadc.r{k}p": VCM, f"xadc.r{k}n": VCM})
-    outputs = [f"D{k}{side}" for k in range(1, STAGES + 1) for side in "HL"] + ["F2", "F1", "F0"]
     if os.environ.get(SEED_VARIABLE):
         measures += f"\nprint {DRAW_PROBE}"
     return fill("adc_ramp.sp", {
         "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
         "VDD": env["SIGNOFF_VDD"], "VDDD": env["SIGNOFF_VDDD"], "TITLE": title, "INPUT": inputs,
-        "LOADS": "\n".join(f"XLO{i} LO{i} {node} VDDD 0 sg13g2_inv_1" for i, node in enumerate(outputs)),
+        "LOADS": "\n".join(f"XLO{i} LO{i} {node} VDDD 0 sg13g2_inv_1" for i, node in enumerate(OUTPUTS)),
         "CONTROLS": controls, "PRESET": " ".join(f"v({node})={value:.5f}" for node, value in preset.items()),
         "SAVES": saves, "EXTRASAVES": extra_saves, "STOP": f"{stop:.1f}", "MEASURES": measures, "DATA": data})
 
@@ -424,7 +425,6 @@ def ramp_deck(env, first, count, warmup, state):
         a, b = VCM + sign * low / 2, VCM + sign * high / 2
         source.append(f"V{node[:3]} {node} 0 pwl(0 {a:.6f} {t0:.3f}n {a:.6f} {t1:.3f}n {b:.6f} "
                       f"{stop:.1f}n {b:.6f})")
-    outputs = [f"D{k}{side}" for k in range(1, STAGES + 1) for side in "HL"] + ["F2", "F1", "F0"]
 
     # Calibration ends in the first conversion: the last level (+15, code 31)
     # and shift (3) fall back to idle at the start of the second sampling
@@ -434,7 +434,7 @@ def ramp_deck(env, first, count, warmup, state):
     controls.append(logic_source("CF", [(0, 0)]))
     controls.append(bus_sources("CL", 5, [(0, 31), (drop, 16)]))
     controls.append(bus_sources("CH", 3, [(0, 3), (drop, 0)]))
-    saves = " ".join([f"v({n.lower()})" for n in outputs]
+    saves = " ".join([f"v({n.lower()})" for n in OUTPUTS]
                      + [f"v(xadc.r{k}{side})" for k in range(1, STAGES + 1) for side in "pn"]
                      + ["v(xadc.p1e)", "v(xadc.p2e)", "v(inp)", "v(inn)", "v(vrefp)", "v(vrefn)",
                         "v(xadc.t20)", "v(xadc.t12)", "v(xadc.t16)"])
@@ -448,7 +448,7 @@ def ramp_deck(env, first, count, warmup, state):
                           "".join(controls), state, saves,
                           "v(ibias) vdd#branch vddd#branch vrp#branch vrn#branch vcm#branch",
                           stop, power, "ramp.txt")
-    return text, outputs, saves
+    return text, OUTPUTS, saves
 
 
 def read_chunk(env, folder, name, count, warmup, outputs, saves):
