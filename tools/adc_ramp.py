@@ -217,6 +217,11 @@ def level_plan(even):
     return codes, plan
 
 
+def ota_preset(ota):
+    """Usual running values of one OTA's slow nodes, for a start without a fit."""
+    return {f"{ota}.cmc": 0.635, f"{ota}.vbn": 0.635, f"{ota}.rb": 0.635, f"{ota}.ap": VCM, f"{ota}.an": VCM}
+
+
 def fit_deck(env):
     codes, plan, stop = fit_plan()
     controls = "".join(bus_sources(LADDERS[cell], 5, [(0, 16)] + [(t, level_code(level)) for t, level in changes])
@@ -226,9 +231,7 @@ def fit_deck(env):
     preset = {"vcmi": 0.549, "vrefp": 0.8, "vrefn": 0.4, "vcm": VCM}
     for k in range(1, 5):
         preset.update({f"r{k}p": VCM, f"r{k}n": VCM})
-        ota = f"xs{k}.x1.xa"
-        preset.update({f"{ota}.cmc": 0.635, f"{ota}.vbn": 0.635, f"{ota}.rb": 0.635,
-                       f"{ota}.ap": VCM, f"{ota}.an": VCM})
+        preset.update(ota_preset(f"xs{k}.x1.xa"))
     state_nodes = list(SHARED_STATE) + [f"xs{k}.x1.xa.{node}" for k in range(1, 5) for node in OTA_STATE]
     state = state_measures(state_nodes, state_at)
     saves = " ".join(["v(r1p) v(r1n) v(r2p) v(r2n) v(r3p) v(r3n) v(vrefp) v(vrefn) v(p1e) v(p2e)"]
@@ -336,9 +339,7 @@ def converter_fit_deck(env, stage):
     controls.append(bus_sources("CH", 3, [(0, 0)]))
     preset = {"xadc.vcmi": 0.549, "vrefp": 0.8, "vrefn": 0.4, "vcm": VCM}
     for k in range(1, STAGES + 1):
-        ota = f"xadc.xs{k}.x1.xa"
-        preset.update({f"{ota}.cmc": 0.635, f"{ota}.vbn": 0.635, f"{ota}.rb": 0.635,
-                       f"{ota}.ap": VCM, f"{ota}.an": VCM})
+        preset.update(ota_preset(f"xadc.xs{k}.x1.xa"))
     state_nodes = list(SHARED_IN_CONVERTER.values()) + [f"xadc.xs{k}.x1.xa.{node}"
                                                         for k in range(1, STAGES + 1) for node in OTA_STATE]
     saves = (f"v(xadc.r{stage}p) v(xadc.r{stage}n) v(vrefp) v(vrefn) v(xadc.p1e) v(xadc.p2e) "
