@@ -43,7 +43,7 @@ XADC VDD VDDD 0 INP INN VREFP VREFN VCM IBIAS CLK
 .control
 set num_threads=1
 save @SAVES@ @EXTRASAVES@
-tran 400p @STOP@n uic
+tran 400p @STOP@n@MAXSTEP@ uic
 if time[length(time)-1] < @STOP@n - 1n
   echo adc_ramp: transient ended early
   quit 1

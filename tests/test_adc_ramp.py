@@ -84,3 +84,23 @@ def test_same_draw_refuses_different_missing_or_garbled_draws(tmp_path, values):
     write_logs(tmp_path, values)
     with pytest.raises(adc_ramp.BenchError):
         adc_ramp.same_draw(tmp_path, ["fit_1", "ramp_0"])
+
+
+# STEP LIMIT UNDER A DRAW
+
+ENV = {"SIGNOFF_HEADER": "/kit/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice",
+       "SIGNOFF_VDD": "1.2", "SIGNOFF_VDDD": "1.2"}
+
+
+def tran_line(text):
+    lines = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert len(lines) == 1
+    return lines[0]
+
+
+def test_converter_deck_limits_the_step_only_under_a_draw(monkeypatch):
+    args = (ENV, "trial", "VINP INPS 0 0.6\nVINN INNS 0 0.6", "", {}, "v(inp)", "", 100.0, "", "trial.txt")
+    monkeypatch.delenv(adc_ramp.SEED_VARIABLE, raising=False)
+    assert tran_line(adc_ramp.converter_deck(*args)) == "tran 400p 100.0n uic"
+    monkeypatch.setenv(adc_ramp.SEED_VARIABLE, "11")
+    assert tran_line(adc_ramp.converter_deck(*args)) == f"tran 400p 100.0n 0 {adc_ramp.MISMATCH_MAX_STEP} uic"

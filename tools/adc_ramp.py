@@ -58,6 +58,10 @@ SEED_VARIABLE = "ADC_RAMP_SEED"
 # a device late in the netlist whose draw every run prints, to show that the
 # runs drew alike
 DRAW_PROBE = "@n.xadc.xs7.x1.xa.xmnr.nsg13_lv_nmos[delvto]"
+# Under a draw, ngspice's steps of 0.4 ns near 8 ns, while the well of an idle
+# stage-1 bootstrap decays to VSS, ended the converter's fit runs with
+# "timestep too small" in the well's diode. Shorter steps run through.
+MISMATCH_MAX_STEP = "100p"
 
 
 class BenchError(RuntimeError):
@@ -405,14 +409,17 @@ def converter_deck(env, title, inputs, controls, preset, saves, extra_saves, sto
     preset = dict(preset)
     for k in range(1, STAGES + 1):
         preset.update({f"xadc.r{k}p": VCM, f"xadc.r{k}n": VCM})
+    limit = ""
     if os.environ.get(SEED_VARIABLE):
         measures += f"\nprint {DRAW_PROBE}"
+        limit = f" 0 {MISMATCH_MAX_STEP}"
     return fill("adc_ramp.sp", {
         "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
         "VDD": env["SIGNOFF_VDD"], "VDDD": env["SIGNOFF_VDDD"], "TITLE": title, "INPUT": inputs,
         "LOADS": "\n".join(f"XLO{i} LO{i} {node} VDDD 0 sg13g2_inv_1" for i, node in enumerate(OUTPUTS)),
         "CONTROLS": controls, "PRESET": " ".join(f"v({node})={value:.5f}" for node, value in preset.items()),
-        "SAVES": saves, "EXTRASAVES": extra_saves, "STOP": f"{stop:.1f}", "MEASURES": measures, "DATA": data})
+        "SAVES": saves, "EXTRASAVES": extra_saves, "STOP": f"{stop:.1f}", "MAXSTEP": limit, "MEASURES": measures,
+        "DATA": data})
 
 
 def ramp_deck(env, first, count, warmup, state):
