@@ -3,9 +3,11 @@ CORNER ?= tt
 BENCH ?= settle
 VINCM ?= 0.6
 SEED ?= 11
+# corner: MOS, resistor and capacitor sections, temperature, supply
+SWING_CORNERS = tt:tt:typ:27:1.2 ss_hot:ss:wcs:105:1.08 ss_cold:ss:wcs:-40:1.08 ff_cold:ff:bcs:-40:1.32
 CROSSING_BENCHES = settle ota_loop cmfb_start boot_start cmp_offset ladder_check
 
-.PHONY: help ramp mismatch ron cm crossings sim layout test unit signoff pending clean
+.PHONY: help ramp mismatch ron cm swing crossings sim layout test unit signoff pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -25,6 +27,15 @@ cm: ## residue common mode of stages 1 to 4 at tt (a recorded run; VINCM sets th
 	mkdir -p build/cm && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cm/
 	sed -e 's/^.param vincm=.*/.param vincm=$(VINCM)/' -e 's|\.\./spice/|$(CURDIR)/spice/|' benches/residue_cm.sp > build/cm/residue_cm.sp
 	cd build/cm && PDK=ihp-sg13g2 ngspice -b residue_cm.sp | grep -a '_mv =' | tee residue_cm.log
+
+swing: ## stage-1 OTA's residue linearity in its amplify configuration at four corners (a recorded run)
+	mkdir -p build/swing && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/swing/
+	for c in $(SWING_CORNERS); do set -- $$(echo $$c | tr : ' '); \
+	sed -e "s/mos_tt/mos_$$2/" -e "s/dio_tt/dio_$$2/" -e "s/cap_typ/cap_$$3/" -e "s/res_typ/res_$$3/" \
+	    -e "s/^\.temp .*/.temp $$4/" -e "s/^\.param vdd=.*/.param vdd=$$5/" -e 's|\.\./spice/|$(CURDIR)/spice/|' \
+	    benches/ota_swing.sp > build/swing/ota_swing_$$1.sp; \
+	(cd build/swing && echo "corner $$1" && PDK=ihp-sg13g2 ngspice -b ota_swing_$$1.sp 2>&1 | grep -a -E '^(residue|closed)|rror|_(db|mv|v) =') \
+	    || exit 1; done | tee build/swing/ota_swing.log
 
 crossings: ## each block's shortest bench where the ranges cross (a recorded run, corners in signoff/crossings.toml)
 	mkdir -p build
