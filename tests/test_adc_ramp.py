@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
@@ -104,3 +105,20 @@ def test_converter_deck_limits_the_step_only_under_a_draw(monkeypatch):
     assert tran_line(adc_ramp.converter_deck(*args)) == "tran 400p 100.0n uic"
     monkeypatch.setenv(adc_ramp.SEED_VARIABLE, "11")
     assert tran_line(adc_ramp.converter_deck(*args)) == f"tran 400p 100.0n 0 {adc_ramp.MISMATCH_MAX_STEP} uic"
+
+
+# CHUNK ORDER
+
+def test_chunks_start_near_mid_scale_and_hold_every_conversion_once():
+    orders, first = [], 0
+    for count in adc_ramp.CHUNKS:
+        orders.append(adc_ramp.chunk_order(first, count))
+        first += count
+    assert sorted(sum(orders, [])) == list(range(adc_ramp.CONVERSIONS))
+    for order in orders:
+        assert abs(adc_ramp.ramp_value(order[0])) < abs(adc_ramp.ramp_value(order[-1]))
+        # one step of the ramp between neighbours, in one direction
+        steps = np.diff(order)
+        assert np.all(steps == steps[0]) and abs(steps[0]) == 1
+    # the negative half runs down from mid-scale
+    assert orders[0][0] == adc_ramp.CHUNKS[0] - 1 and orders[0][-1] == 0

@@ -86,6 +86,54 @@ def test_fit_catches_swapped_residue_sign():
     assert fit["alpha1"] == pytest.approx(-gamma1 * (1 + epsilon))
 
 
+# The level source keeps part of the last level when the next conversion
+# samples its zero, so each zero-input conversion sampled a little of the
+# level before it.
+HELD = 0.004 * np.roll(LEVELS, 1) + 0.002
+
+
+def test_fit_takes_the_sampled_zero_input():
+    gamma1, epsilon = 0.951, 0.117
+    dac = residue(HELD, LEVELS, gamma1, 0, epsilon)
+    both = residue(LEVELS, LEVELS, gamma1, 0, epsilon)
+    fit = pipeline.fit_stage(LEVELS, dac, LEVELS, both, cubic=False, input_dac=HELD)
+    assert fit["alpha1"] == pytest.approx(gamma1 * (1 + epsilon), abs=1e-9)
+    assert fit["g"] == pytest.approx(gamma1 * (2 + epsilon), abs=1e-9)
+    # read as zero, the held level moves alpha1 by far more than the fit's accuracy
+    plain = pipeline.fit_stage(LEVELS, dac, LEVELS, both, cubic=False)
+    assert abs(plain["alpha1"] - gamma1 * (1 + epsilon)) > 1e-3
+    # with its sign swapped it is worse than read as zero
+    swapped = pipeline.fit_stage(LEVELS, dac, LEVELS, both, cubic=False, input_dac=-HELD)
+    assert abs(swapped["alpha1"] - fit["alpha1"]) > abs(plain["alpha1"] - fit["alpha1"])
+
+
+def test_fit_takes_the_sampled_level_of_both_paths():
+    gamma1, gamma3, epsilon = 0.96, -0.02, 0.12
+    sampled = LEVELS * 1.01 - 0.003
+    dac = residue(0 * LEVELS, LEVELS, gamma1, gamma3, epsilon)
+    both = residue(sampled, LEVELS, gamma1, gamma3, epsilon)
+    fit = pipeline.fit_stage(LEVELS, dac, LEVELS, both, cubic=True, input_both=sampled)
+    assert fit["g"] == pytest.approx(gamma1 * (2 + epsilon), rel=2e-3)
+    # taken as equal to the level, the 1% larger input shows up in g
+    plain = pipeline.fit_stage(LEVELS, dac, LEVELS, both, cubic=True)
+    assert plain["g"] - fit["g"] == pytest.approx(0.01 * gamma1 * (2 + epsilon), rel=0.1)
+
+
+def test_fit_without_sampled_inputs_is_unchanged():
+    gamma1, gamma3, epsilon = 0.96, -0.02, 0.12
+    dac = residue(0 * LEVELS, LEVELS, gamma1, gamma3, epsilon)
+    both = residue(LEVELS, LEVELS, gamma1, gamma3, epsilon)
+    plain = pipeline.fit_stage(LEVELS, dac, LEVELS, both, cubic=True)
+    given = pipeline.fit_stage(LEVELS, dac, LEVELS, both, cubic=True, input_dac=0 * LEVELS, input_both=LEVELS)
+    assert given == pytest.approx(plain, abs=1e-12)
+
+
+@pytest.mark.parametrize("inputs", [{"input_dac": HELD[:-1]}, {"input_both": np.append(LEVELS[:-1], np.nan)}])
+def test_fit_refuses_short_or_garbled_sampled_inputs(inputs):
+    with pytest.raises(pipeline.InputError):
+        pipeline.fit_stage(LEVELS, -LEVELS, LEVELS, LEVELS, cubic=False, **inputs)
+
+
 @pytest.mark.parametrize("levels", [LEVELS[:5], np.array([0.5, 0.5, -0.5, -0.5])])
 def test_fit_refuses_too_few_or_one_signed_levels(levels):
     with pytest.raises(pipeline.InputError):

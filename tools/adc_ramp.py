@@ -272,20 +272,30 @@ def next_edge(edges, after_ns):
 
 def stage_points(table, plan, even, residue, level, vddd, prefix=""):
     """Level and residue of each fit conversion of one stage, in units of
-    Vref, both read 0.3 ns before the stage's amplify phase ends. residue and
-    level name the P and N nodes. Also returns Vref at each reading."""
+    Vref, both read 0.3 ns before the stage's amplify phase ends, and the
+    input that it sampled, read from the level nodes where its sampling phase
+    ends. residue and level name the P and N nodes. Also returns Vref at each
+    reading."""
     t = table["time"]
     p1e, p2e = phase_edges(table, vddd, prefix)
     own, other = (p2e, p1e) if even else (p1e, p2e)
     sampled = np.array([next_edge(own, start) for start, _, _ in plan])
     read = np.array([next_edge(other, s * 1e9) for s in sampled]) - 0.3e-9
 
-    def difference(nodes):
-        return pipeline.sample(t, table[f"v({nodes[0]})"], read) - pipeline.sample(t, table[f"v({nodes[1]})"], read)
+    def difference(nodes, at):
+        return pipeline.sample(t, table[f"v({nodes[0]})"], at) - pipeline.sample(t, table[f"v({nodes[1]})"], at)
 
-    vref = difference(("vrefp", "vrefn"))
+    vref = difference(("vrefp", "vrefn"), read)
+    taken = difference(level, sampled) / difference(("vrefp", "vrefn"), sampled)
     zero = np.array([step == "zero" for _, _, step in plan])
-    return difference(level) / vref, difference(residue) / vref, zero, vref
+    return difference(level, read) / vref, difference(residue, read) / vref, zero, taken, vref
+
+
+def fit_points_of(level, residue, zero, taken, cubic):
+    """One stage's coefficients from its fit conversions, with the input that
+    each one sampled."""
+    return pipeline.fit_stage(level[zero], residue[zero], level[~zero], residue[~zero], cubic,
+                              input_dac=taken[zero], input_both=taken[~zero])
 
 
 def fit_points(folder, plan, saves, vddd):
@@ -294,11 +304,11 @@ def fit_points(folder, plan, saves, vddd):
     points, vrefs = {}, []
     for cell, instance, _ in FITS:
         index, cal = instance[-1], CAL_NODES[cell]
-        level, residue, zero, vref = stage_points(table, plan[cell], instance == "xs2",
-                                                  (f"r{index}p", f"r{index}n"), (f"{cal}p", f"{cal}n"), vddd)
-        np.savetxt(folder / f"fit_{cell}_points.txt", np.column_stack([level, residue, zero]), fmt="%.7g",
-                   header="level residue zero_input")
-        points[cell] = (level, residue, zero)
+        level, residue, zero, taken, vref = stage_points(table, plan[cell], instance == "xs2",
+                                                         (f"r{index}p", f"r{index}n"), (f"{cal}p", f"{cal}n"), vddd)
+        np.savetxt(folder / f"fit_{cell}_points.txt", np.column_stack([level, residue, zero, taken]), fmt="%.7g",
+                   header="level residue zero_input sampled_input")
+        points[cell] = (level, residue, zero, taken)
         vrefs.extend(vref)
     return points, float(np.mean(vrefs))
 
@@ -311,8 +321,8 @@ def fit_stages(env, folder):
     points, vref = fit_points(folder, plan, saves, float(env["SIGNOFF_VDDD"]))
     fits, largest = {}, 0.0
     for cell, _, cubic in FITS:
-        level, residue, zero = points[cell]
-        fits[cell] = pipeline.fit_stage(level[zero], residue[zero], level[~zero], residue[~zero], cubic)
+        level, residue, zero, taken = points[cell]
+        fits[cell] = fit_points_of(level, residue, zero, taken, cubic)
         largest = max(largest, float(np.max(np.abs(residue))))
     per_stage = [fits["stage1"], fits["stage2"]] + [fits["stage3"]] * 5
     return fits, per_stage, converter_state(state), vref, largest, cpu
@@ -386,12 +396,12 @@ def converter_fits(env, folder):
             found = figures(outputs[f"fit_{stage}"], [f"state {n}" for n in state_nodes])
             state = {n: found[f"state {n}"] for n in state_nodes}
         table = pipeline.read_table(folder / f"fit_{stage}" / "fit.txt", ["time"] + saves.split())
-        level, residue, zero, vref = stage_points(table, plan, stage % 2 == 0,
-                                                  (f"xadc.r{stage}p", f"xadc.r{stage}n"),
-                                                  ("xadc.vcalp", "xadc.vcaln"), vddd, prefix="xadc.")
-        np.savetxt(folder / f"fit_stage{stage}_points.txt", np.column_stack([level, residue, zero]),
-                   fmt="%.7g", header="level residue zero_input")
-        per_stage.append(pipeline.fit_stage(level[zero], residue[zero], level[~zero], residue[~zero], stage <= 2))
+        level, residue, zero, taken, vref = stage_points(table, plan, stage % 2 == 0,
+                                                         (f"xadc.r{stage}p", f"xadc.r{stage}n"),
+                                                         ("xadc.vcalp", "xadc.vcaln"), vddd, prefix="xadc.")
+        np.savetxt(folder / f"fit_stage{stage}_points.txt", np.column_stack([level, residue, zero, taken]),
+                   fmt="%.7g", header="level residue zero_input sampled_input")
+        per_stage.append(fit_points_of(level, residue, zero, taken, stage <= 2))
         vrefs.extend(vref)
         largest = max(largest, float(np.max(np.abs(residue))))
     return per_stage, state, float(np.mean(vrefs)), largest, cpu
@@ -422,11 +432,24 @@ def converter_deck(env, title, inputs, controls, preset, saves, extra_saves, sto
         "DATA": data})
 
 
-def ramp_deck(env, first, count, warmup, state):
+def chunk_order(first, count):
+    """The ramp conversions of one chunk in the order that it makes them. A
+    chunk starts at its end nearer mid-scale, because what is left of the
+    start-up after the warm-up costs most at a large residue: at ss_hot the
+    first conversion at the negative end of the ramp erred by 9 LSB and the
+    fifth by 1 LSB."""
+    order = list(range(first, first + count))
+    if abs(ramp_value(order[0])) > abs(ramp_value(order[-1])):
+        order.reverse()
+    return order
+
+
+def ramp_deck(env, order, warmup, state):
+    count = len(order)
     t0 = fall(warmup) - 0.2            # first sampling instant, near the fall of P1E
     t1 = t0 + PERIOD_NS * (count - 1)
     stop = t1 + 7 * HALF_NS + 4
-    low, high = ramp_value(first), ramp_value(first + count - 1)
+    low, high = ramp_value(order[0]), ramp_value(order[-1])
     # this chunk's part of one linear ramp, held outside its sampling instants
     source = []
     for node, sign in (("INPS", 1), ("INNS", -1)):
@@ -452,7 +475,7 @@ def ramp_deck(env, first, count, warmup, state):
                        + [f"let power = -(idd*{env['SIGNOFF_VDD']} + iddd*{env['SIGNOFF_VDDD']} + irp*0.8 "
                           "+ irn*0.4 + icm*0.6) + vib*20u",
                           'echo "power_w = $&power"'])
-    text = converter_deck(env, f"ramp conversions {first} to {first + count - 1}", "\n".join(source),
+    text = converter_deck(env, f"ramp conversions {order[0]} to {order[-1]}", "\n".join(source),
                           "".join(controls), state, saves,
                           "v(ibias) vdd#branch vddd#branch vrp#branch vrn#branch vcm#branch",
                           stop, power, "ramp.txt")
@@ -508,17 +531,27 @@ def read_chunk(env, folder, name, count, warmup, outputs, saves):
 
 
 def ramp(env, folder, state):
-    decks, layout, first = {}, {}, 0
+    decks, layout, orders, first = {}, {}, {}, 0
     for index, (count, warmup) in enumerate(zip(CHUNKS, WARMUPS)):
         name = f"ramp_{index}"
-        decks[name], outputs, saves = ramp_deck(env, first, count, warmup, state)
+        orders[name] = chunk_order(first, count)
+        decks[name], outputs, saves = ramp_deck(env, orders[name], warmup, state)
         layout[name] = (count, warmup, outputs, saves)
         first += count
     if first != CONVERSIONS:
         raise BenchError(f"chunks hold {first} conversions, not {CONVERSIONS}")
     runs, cpu = run_ngspice(folder, decks, 3 * 3600)
     power = np.mean([figures(runs[name], ["power_w"])["power_w"] for name in decks])
-    parts = [read_chunk(env, folder, name, *layout[name]) for name in decks]
+    parts = []
+    for name in decks:
+        part = read_chunk(env, folder, name, *layout[name])
+        # back into the ramp's order
+        flip = slice(None, None, -1) if orders[name][0] > orders[name][-1] else slice(None)
+        for key in ("vin", "vref", "codes", "flash"):
+            part[key] = part[key][flip]
+        for key in ("residues", "modes"):
+            part[key] = [values[flip] for values in part[key]]
+        parts.append(part)
     joined = {key: np.concatenate([part[key] for part in parts]) for key in ("vin", "vref")}
     joined["codes"] = np.vstack([part["codes"] for part in parts])
     joined["flash"] = np.vstack([part["flash"] for part in parts])

@@ -5,6 +5,7 @@ import numpy as np
 STAGES = 7
 DOUT_BITS = 11          # 9-bit converter plus two bits below its LSB
 LSB_PER_VREF = 256      # full scale is 2 Vref over 512 codes
+FIT_TURNS = 50          # turns of the two fit steps before g must have settled
 
 
 class InputError(ValueError):
@@ -110,18 +111,25 @@ def stage_error_lsb(vin, residue, codes, coefficient, gain_before):
 
 # SELF-MEASUREMENT FIT
 
-def fit_stage(level_dac, residue_dac, level_both, residue_both, cubic):
+def fit_stage(level_dac, residue_dac, level_both, residue_both, cubic, input_dac=None, input_both=None):
     """Least-squares form of the two LMS loops of the modified self-measurement,
     equations (6) and (9) of "A Calibration Technique for Pipelined ADCs Using
     Self-Measurement and Histogram-Based Test Methods", section III-B, each with
-    its own offset:
-        D_res + alpha3 D_res^3 + alpha1 D_cal + c1 = 0         (zero input, level on the sub-DAC)
-        (g - alpha1) D_cal - D_res - alpha3 D_res^3 + c2 = 0   (level on both paths)
+    its own offset, and with the input that each conversion sampled:
+        D_res + alpha3 D_res^3 + alpha1 D_cal + c1 = g D_in         (zero input, level on the sub-DAC)
+        g D_in - alpha1 D_cal - D_res - alpha3 D_res^3 + c2 = 0     (level on both paths)
+    D_in is zero in the first step and D_cal in the second unless input_dac
+    and input_both give what was sampled. g then enters the first step too, so
+    the two steps are solved in turn until g settles.
     All values are in units of Vref."""
     level_dac = _array("levels on the sub-DAC", level_dac)
     residue_dac = _array("residues with the level on the sub-DAC", residue_dac, level_dac.size)
     level_both = _array("levels on both paths", level_both)
     residue_both = _array("residues with the level on both paths", residue_both, level_both.size)
+    input_dac = (np.zeros(level_dac.size) if input_dac is None
+                 else _array("inputs sampled with the level on the sub-DAC", input_dac, level_dac.size))
+    input_both = (level_both if input_both is None
+                  else _array("inputs sampled with the level on both paths", input_both, level_both.size))
     needed = 4 if cubic else 3
     for level in (level_dac, level_both):
         distinct = np.unique(np.round(level, 6))
@@ -132,16 +140,21 @@ def fit_stage(level_dac, residue_dac, level_both, residue_both, cubic):
         matrix = np.column_stack([level_dac, residue_dac**3, np.ones_like(level_dac)])
     else:
         matrix = np.column_stack([level_dac, np.ones_like(level_dac)])
-    solution = np.linalg.lstsq(matrix, -residue_dac, rcond=None)[0]
-    alpha1 = solution[0]
-    alpha3 = solution[1] if cubic else 0.0
-    c1 = solution[-1]
+    g = 0.0
+    for _ in range(FIT_TURNS):
+        solution = np.linalg.lstsq(matrix, g * input_dac - residue_dac, rcond=None)[0]
+        alpha1 = solution[0]
+        alpha3 = solution[1] if cubic else 0.0
+        c1 = solution[-1]
 
-    target = residue_both + alpha3 * residue_both**3
-    slope, c2 = np.linalg.lstsq(np.column_stack([level_both, np.ones_like(level_both)]), target,
-                                rcond=None)[0]
-    return {"g": float(slope + alpha1), "alpha1": float(alpha1), "alpha3": float(alpha3),
-            "c1": float(c1), "c2": float(c2)}
+        target = residue_both + alpha3 * residue_both**3 + alpha1 * level_both
+        settled = g
+        g, c2 = np.linalg.lstsq(np.column_stack([input_both, np.ones_like(input_both)]), target, rcond=None)[0]
+        if abs(g - settled) < 1e-12:
+            break
+    else:
+        raise InputError(f"the fit's g did not settle in {FIT_TURNS} turns")
+    return {"g": float(g), "alpha1": float(alpha1), "alpha3": float(alpha3), "c1": float(c1), "c2": float(c2)}
 
 
 # WAVEFORMS

@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def self_measurement(run, out):
     data = np.loadtxt(run / "fit_stage1_points.txt")
-    level, residue, zero = data[:, 0], data[:, 1], data[:, 2] > 0.5
-    fit = pipeline.fit_stage(level[zero], residue[zero], level[~zero], residue[~zero], cubic=True)
+    level, residue, zero, taken = data[:, 0], data[:, 1], data[:, 2] > 0.5, data[:, 3]
+    fit = pipeline.fit_stage(level[zero], residue[zero], level[~zero], residue[~zero], cubic=True,
+                             input_dac=taken[zero], input_both=taken[~zero])
     grid = np.linspace(-1, 1, 101)
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     axis.plot(level[zero], residue[zero], "o", label="zero input, level on the sub-DAC")
