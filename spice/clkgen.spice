@@ -9,6 +9,9 @@ XIN1 CK CKN VDDD VSS sg13g2_inv_2
 * CROSS-COUPLED GATING
 * The gap is the feedback delay from a phase's late fall to the other phase's
 * rise: one delay cell, the NOR and the OR.
+* Every part of it is a gate delay, which stretches 2.45 times from ff_cold to
+* ss_cold, more than the 0.4 to 0.9 ns window allows. A longer delay cell
+* moves both ends up, so the gap is left at 0.34 ns at ff_cold, under the floor.
 XN1 E1 CKN P2D VDDD VSS sg13g2_nor2_2
 XN2 E2 CK P1D VDDD VSS sg13g2_nor2_2
 XD1 P1D P1 VDDD VSS sg13g2_dlygate4sd1_1
@@ -24,6 +27,9 @@ XO2 F2 E2 E2D VDDD VSS sg13g2_or2_2
 * DRIVERS
 XB1 P1 F1 VDDD VSS sg13g2_buf_16
 XB2 P2 F2 VDDD VSS sg13g2_buf_16
+* P2 carries the flash as well as the even stages, and its rise took 113 ps
+* at ss_hot behind one buf_16, so a buf_8 is added in parallel.
+XB7 P2 F2 VDDD VSS sg13g2_buf_8
 XB3 P1E E1 VDDD VSS sg13g2_buf_16
 XB4 P2E E2 VDDD VSS sg13g2_buf_16
 XI1 LC1B E1 VDDD VSS sg13g2_inv_4
