@@ -168,7 +168,8 @@ class Group:
 class TwoRows:
     def __init__(self, name, nmos, pmos, tracks, gap=0.5, pmos_x=0.0, nmos_x=0.0, spare=0):
         """nmos, pmos: groups (or one plain list) of devices given as
-        (name, w, l, ng, drain, gate, source), in order from the left."""
+        (name, w, l, ng, drain, gate, source), in order from the left.
+        A None in tracks leaves a track empty."""
         self.cell = ly.create_cell(name)
         self.risers = []
         self.landings = {}
@@ -187,7 +188,8 @@ class TwoRows:
             top_n += 1.0
         channel = top_n + 0.5
         for index, net in enumerate(tracks):
-            self.track_y[net] = channel + index * TRACK
+            if net:
+                self.track_y[net] = channel + index * TRACK
         channel_top = channel + (len(tracks) + spare - 1) * TRACK + 0.5
         base_p = channel_top + max([d.top for d in every_p] or [0]) + 0.15
         self.base_n, self.base_p = base_n, base_p
@@ -337,7 +339,9 @@ class TwoRows:
 
 # COMPARATOR
 
-def comparator(name="cmp", labels=True):
+def comparator(name="cmp", labels=True, outputs_right=False):
+    """outputs_right: OUTP and OUTN end at the right edge, for a decode
+    placed beside the comparator, and are no ports on the left."""
     nmos = [
         ("mip", 12, 0.2, 4, "DN", "INP", "TAIL"),
         ("mrn", 12, 0.2, 4, "DN", "REFN", "TAIL"),
@@ -363,7 +367,13 @@ def comparator(name="cmp", labels=True):
     ]
     tracks = ["TAIL", "INP", "INN", "REFP", "REFN", "DN", "DP", "SP", "SN", "CLK", "LN", "LP", "OUTP", "OUTN"]
     block = TwoRows(name, nmos, pmos, tracks, pmos_x=13.0)
-    return block.finish(ports=["VDD", "VSS", "CLK", "INP", "INN", "REFP", "REFN", "OUTP", "OUTN"], labels=labels)
+    ports = ["VDD", "VSS", "CLK", "INP", "INN", "REFP", "REFN", "OUTP", "OUTN"]
+    if outputs_right:
+        block.right_edge = um(block.cell.bbox().right)
+        for net in ("OUTP", "OUTN"):
+            block.risers.append((net, "end", block.right_edge, 0.0, 0.0))
+        ports = ports[:-2]
+    return block.finish(ports=ports, labels=labels)
 
 
 # BOOTSTRAPPED SWITCH
@@ -396,7 +406,9 @@ def bootsw(name, wsw, cboot, labels=True):
             ("mpg", size(max(1, wsw / 2)), 0.13, max(1, -(-int(round(wsw * 10)) // 200)), "G", "P", "TOP"),
         ]),
     ]
-    tracks = ["IN", "BOT", "OUT", "VDD", "CLK", "CLKB", "P", "G", "TOP"]
+    # OUT has BOT on one side and an empty track on the other, because every
+    # OUT is a Cf bottom plate or a sub-DAC plate.
+    tracks = ["IN", "BOT", "OUT", None, "VDD", "CLK", "CLKB", "P", "G", "TOP"]
     block = TwoRows(name, nmos, pmos, tracks, nmos_x=1.0, pmos_x=1.0)
     c = block.cell
 
@@ -514,8 +526,27 @@ def ota(name="ota", labels=True):
             ("mpt1", 3 * tail_fingers[0], 0.5, tail_fingers[0], "TAIL", "IB", "VDD"),
         ]),
     ], ["VCM", "GA", "AP", "RB", "AN", "VBN", "OUTP", "CMC", "OUTN", "VDD", "INP", "TAIL", "INN", "IB"])
-    a.finish(ports=["VCM", "GA", "RB", "AP", "AN", "CMC", "OUTP", "OUTN", "INP", "INN", "VBN", "TAIL", "IB",
-                    "VDD", "VSS"], labels=False)
+
+    # INPUT DROPS
+    # The top plates come straight down into the channel beside the pair,
+    # not round a bus at the port edge.
+    pair_end = max(end for body, _, end, _ in a.rails if body == "TAIL")
+    vdd_start = min(start for body, start, _, rail in a.rails if body == "VDD" and rail == a.vdd_y)
+    drops = {}
+    x = pair_end + 0.5
+    for net in ("INN", "INP"):
+        ty = a.track_y[net]
+        while not a.free(net, "metal3", x, x, ty - 0.36, a.height):
+            x += 0.1
+        if x > vdd_start - 0.2:
+            raise ValueError("no room for the input drops")
+        via(a.cell, x, ty, "metal2", "metal3")
+        wire(a.cell, "metal3", [(x, ty), (x, a.height)])
+        a.risers.append((net, "metal3", x, ty - 0.26, a.height))
+        drops[net] = x
+        x += 0.6
+    a.finish(ports=["VCM", "GA", "RB", "AP", "AN", "CMC", "OUTP", "OUTN", "VBN", "TAIL", "IB", "VDD", "VSS"],
+             labels=False)
     b = TwoRows(name + "_b", [
         ("mn2b", 12, 2, 8, "OUTP", "CMC", "VSS"),
         ("mn1b", 12, 2, 8, "OUTN", "CMC", "VSS"),
@@ -540,20 +571,23 @@ def ota(name="ota", labels=True):
     top.add(c, 0, 0)
     top.add(b, 0, c.height + 2.5)
     top.add(a, 0, c.height + b.height + 5.0)
-    nets = ["VSS", "VDD", "TAIL", "OUTP", "CMC", "OUTN", "IB", "AP", "RB", "AN", "GA", "GS", "VBN", "INP", "VCM", "INN"]
+    nets = ["VSS", "VDD", "TAIL", "OUTP", "CMC", "OUTN", "IB", "AP", "RB", "AN", "GA", "GS", "VBN", "VCM"]
     top.bus(nets, -1.0)
     left = -1.0 - 0.6 * len(nets)
 
     # CAPACITORS
-    caps = [(14, "VBN", "VSS", False), (10.9, "AP", "RB", False), (10.9, "AN", "RB", True),
-            (6.3, "OUTP", "CMC", False), (6.3, "OUTN", "CMC", True)]
+    # The output caps go nearest the bus, because their Metal5 runs to it
+    # load the outputs. Both stay unflipped so that no OUTP run lies beside an
+    # OUTN run.
+    caps = [(6.3, "OUTP", "CMC", False), (6.3, "OUTN", "CMC", False), (10.9, "AP", "RB", False),
+            (10.9, "AN", "RB", True), (14, "VBN", "VSS", False)]
     height = c.height + b.height + a.height + 5.0
     capacitors(top, caps, 1.0, height - 15.0)
     top.finish()
     ports = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "IB", "GA", "GS"]
 
     # PORTS
-    # The inputs leave at the top, straight towards the array's top plates.
+    # The inputs leave at the top, towards the array's top plates.
     # OUTN leaves on the right, below the cells, so that each output reaches
     # the trunk of its own half.
     top.ports = [net for net in ports if net not in ("INP", "INN", "OUTN")]
@@ -563,14 +597,14 @@ def ota(name="ota", labels=True):
     top.right = View(top.cell, max(a.width, b.width, c.width) + 1.0)
     top.inputs = {}
     for index, net in enumerate(ports):
-        x = top.bus_x[net]
         if net in ("INP", "INN"):
-            y = height + 1.0
-            wire(top.cell, "metal3", [(x, max(top.bus_y[net])), (x, y)])
+            x, y = drops[net], height + 1.0
+            wire(top.cell, "metal3", [(x, height), (x, y)])
             top.inputs[net] = (x, y)
             if labels:
                 label(top.cell, "metal3", net, x, y)
             continue
+        x = top.bus_x[net]
         y = -1.5 - index * 0.5
         wire(top.cell, "metal3", [(x, min(top.bus_y[net])), (x, y)])
         via(top.cell, x, y, "metal2", "metal3")
@@ -599,7 +633,7 @@ PATTERN = ["FABF",
            "AFFB",
            "FBAF"]
 PLATES = {"A": "BSA", "B": "BSB", "F": "BCF", "Z": "BZ"}
-BUSES = ["BSA", "BSB", "BCF", "BZ"]
+BUSES = ["BCF", "BSA", "BSB", "BZ"]
 
 
 def cap_array(name="caparray", labels=True):
@@ -625,7 +659,7 @@ def cap_array(name="caparray", labels=True):
             column = i - 1 if side == "P" else 8 - i
             kind = PATTERN[4 - j][column]
             net = PLATES[kind] + side
-            track = 1.0 + (j - 1) * 0.6
+            track = 0.8 + (j - 1) * 1.0
             tx = x + track if side == "P" else x + UNIT - track
             via(c, tx, y + UNIT / 2, "metal4", "metal5")
             ty = bus_y[PLATES[kind]]
@@ -799,7 +833,8 @@ class StdRow:
         return self
 
 
-def logic(name="logic", labels=True):
+def logic(name="logic", labels=True, decisions=True):
+    """decisions: HP, HN, LP and LN are ports at the port edge."""
     cells = [
         ("sg13g2_nor2b_2", {"Y": "CKIN", "A": "CALIN", "B_N": "PS"}),
         ("sg13g2_and2_2", {"X": "CKCAL", "A": "PS", "B": "CALIN"}),
@@ -820,7 +855,8 @@ def logic(name="logic", labels=True):
     tracks = ["EN", "ENB", "CALIN", "PS", "PA", "CALDAC", "CKIN", "CKCAL", "CKDAC", "HP", "HN", "LP", "LN",
               "XL", "XLB", "XNL", "XNLB", "XH", "XHB", "XNH", "XNHB", "DH", "DL"]
     row = StdRow(name, cells, tracks)
-    return row.finish(ports=[t for t in tracks if t not in ("EN", "ENB")] + ["VSS", "VDDD"], labels=labels)
+    inner = ["EN", "ENB"] if decisions else ["EN", "ENB", "HP", "HN", "LP", "LN"]
+    return row.finish(ports=[t for t in tracks if t not in inner] + ["VSS", "VDDD"], labels=labels)
 
 
 # SAMPLING AND SUB-DAC SWITCHES
@@ -836,7 +872,6 @@ def switches(side):
         ("sc%sb" % side, 5, 0.13, 1, "BSB" + side, "GC" + side, "VCAL" + side),
         ("sc%sz" % side, 1, 0.13, 1, "BZ" + side, "GC" + side, "VCAL" + side),
         ("sd%sb" % side, 8, 0.13, 1, "BSB" + side, "GD" + side, "VCAL" + side),
-        ("tp" + side, 10, 0.13, 2, "TP" + side, "PSE", "VCMI"),
         ("ra%sn" % side, 16, 0.13, 4, "BSA" + side, "XNL" if p_side else "XL", "VREFN"),
         ("rb%sn" % side, 16, 0.13, 4, "BSB" + side, "XNH" if p_side else "XH", "VREFN"),
     ]
@@ -844,8 +879,10 @@ def switches(side):
         ("ra%sp" % side, 24, 0.13, 5, "BSA" + side, "XLB" if p_side else "XNLB", "VREFP"),
         ("rb%sp" % side, 24, 0.13, 5, "BSB" + side, "XHB" if p_side else "XNHB", "VREFP"),
     ]
-    tracks = [net + side for net in ("VIN", "VCAL", "GI", "GC", "GD", "BSA", "BSB", "BZ", "TP")]
-    tracks += ["PSE", "VCMI", "VREFN", "VREFP"]
+    # The held gates lie between the input and the level, so that an input
+    # step does not reach the level line.
+    tracks = [net + side for net in ("VIN", "GI", "GC", "GD", "VCAL", "BSA", "BSB", "BZ")]
+    tracks += ["VREFN", "VREFP"]
     tracks += ["XNL", "XNH", "XLB", "XHB"] if p_side else ["XL", "XH", "XNLB", "XNHB"]
     if p_side:
         nmos.append(("sz", 2, 0.13, 1, "BZP", "GA", "BZN"))
@@ -869,7 +906,7 @@ class Floor:
         self.stubs = []
 
     def trunk(self, name, nets, x0, direction, pitch=0.5):
-        self.trunks[name] = {net: x0 + direction * index * pitch for index, net in enumerate(nets)}
+        self.trunks[name] = {net: x0 + direction * index * pitch for index, net in enumerate(nets) if net}
 
     def stub(self, net, x1, y, trunk, layer="metal2", lift=0.0):
         """From a block's port at (x1, y) to the trunk. On Metal4 the port is
@@ -952,15 +989,17 @@ class Floor:
 # STAGE 1
 
 BOOTS = {"in": (18, 35), "cal": (9, 24), "fl": (20, 31), "dac": (8, 23)}
-LEFT = ["VSS", "TPP", "VDD", "VINP", "VINN", "VCALP", "VOUTP", "BCFP", "BSAP", "BSBP", "BZP",
-        "BZN", "GIP", "GCP", "GDP", "PSE", "VCMI", "XNL", "XNH", "XLB", "XHB", "VREFP", "VREFN", "GA", "GS", "VCM",
-        "IB", "LC", "T20", "T12", "CHP", "CHN", "CLP", "CLN", "PA", "CKIN", "CKCAL", "CKDAC"]
-RIGHT = ["VSS", "TPN", "VDD", "VDDD", "VINN", "VCALN", "VOUTN", "BCFN", "BSAN", "BSBN", "BZN", "GIN", "GCN", "GDN",
-         "PSE", "VCMI", "XL", "XH", "XNLB", "XNHB", "XNL", "XNH", "XLB", "XHB", "VREFP", "VREFN", "PA", "CKIN",
-         "CKCAL", "CKDAC", "CALIN", "PS", "CALDAC", "CHP", "CHN", "CLP", "CLN", "DH", "DL"]
+# The outputs and the Cf bottom plates lie next to each other, inside, with an
+# empty track on either side. The inputs and levels lie outside, past the
+# quiet lines, so that an input step reaches neither through the trunks.
+LEFT = ["VSS", None, "VOUTP", "BCFP", None, "VDD", "BSAP", "BSBP", "BZP", "BZN", "GIP", "GCP", "GDP", "PSE", "VCMI",
+        "XNL", "XNH", "XLB", "XHB", "VREFP", "VREFN", "GA", "GS", "IB", "LC", "T20", "T12", "PA", "CKIN", "CKCAL", "CKDAC", "VINP", "VINN", "VCM", "VCALP"]
+RIGHT = ["VSS", None, "VOUTN", "BCFN", None, "VDD", "VDDD", "BSAN", "BSBN", "BZN", "GIN", "GCN", "GDN", "XL", "XH", "XNLB",
+         "XNHB", "XNL", "XNH", "XLB", "XHB", "VREFP", "VREFN", "PA", "CKIN", "CKCAL", "CKDAC", "PS",
+         "CALDAC", "DH", "DL", "VINN", "CALIN", "VCALN"]
 # BZN crosses between two VSS lines.
-CORRIDOR = ["VSS", "BZN", "VSS", "VINN", "VDD", "PSE", "VCMI", "VREFP", "VREFN", "PA", "CKIN", "CKCAL", "CKDAC",
-            "XNL", "XNH", "XLB", "XHB", "CHP", "CHN", "CLP", "CLN"]
+CORRIDOR = ["VSS", "BZN", "VSS", "VINN", "VDD", "VREFP", "VREFN", "PA", "CKIN", "CKCAL", "CKDAC",
+            "XNL", "XNH", "XLB", "XHB"]
 PORTS = ["VDD", "VDDD", "VSS", "VINP", "VINN", "VOUTP", "VOUTN", "VREFP", "VREFN", "VCM", "VCMI", "IB", "T20",
          "T12", "VCALP", "VCALN", "PS", "PSE", "PA", "LC", "GS", "GA", "CALIN", "CALDAC", "DH", "DL"]
 
@@ -977,8 +1016,8 @@ def stage1():
     c = floor.cell
     array = cap_array("s1_array", labels=False)
     amp = ota("s1_ota", labels=False)
-    comparator_cell = comparator("s1_cmp", labels=False)
-    gates = logic("s1_logic", labels=False)
+    comparator_cell = comparator("s1_cmp", labels=False, outputs_right=True)
+    gates = logic("s1_logic", labels=False, decisions=False)
     sides = {side: switches(side) for side in ("P", "N")}
     boots = {kind: bootsw("s1_boot_" + kind, *size, labels=False) for kind, size in BOOTS.items()}
 
@@ -993,13 +1032,33 @@ def stage1():
     edge = -AXIS - 6.0
     floor.trunk("left", LEFT, edge - 1.0, -1)
     floor.trunk("right", RIGHT, -edge + 1.0, 1)
-    low = {"CLK": "LC", "INP": "VINP", "INN": "VINN", "REFP": "T12", "REFN": "T20", "OUTP": "CLP", "OUTN": "CLN"}
-    high = {"CLK": "LC", "INP": "VINP", "INN": "VINN", "REFP": "T20", "REFN": "T12", "OUTP": "CHP", "OUTN": "CHN"}
-    floor.add(comparator_cell, edge, -bottom(comparator_cell), "left", rename=low)
-    floor.add(gates, -edge, -bottom(gates), "right", mirror=True,
-              rename={"HP": "CHP", "HN": "CHN", "LP": "CLP", "LN": "CLN"})
+    low = {"CLK": "LC", "INP": "VINP", "INN": "VINN", "REFP": "T12", "REFN": "T20"}
+    high = {"CLK": "LC", "INP": "VINP", "INN": "VINN", "REFP": "T20", "REFN": "T12"}
+    low_y, gates_y = -bottom(comparator_cell), -bottom(gates)
+    floor.add(comparator_cell, edge, low_y, "left", rename=low)
+    floor.add(gates, -edge, gates_y, "right", mirror=True)
     y = max(top(comparator_cell) - bottom(comparator_cell), top(gates) - bottom(gates)) + 3.0
-    floor.add(comparator_cell, edge, y - bottom(comparator_cell), "left", rename=high)
+    high_y = y - bottom(comparator_cell)
+    floor.add(comparator_cell, edge, high_y, "left", rename=high)
+
+    # DECISIONS
+    # The latch outputs are 1 um devices, so they run straight into the gates
+    # and never onto a trunk. The lower comparator drops in the gap beside the
+    # gates, the upper one on Metal4 over them.
+    right = edge + comparator_cell.right_edge
+    ends = {net: -edge - high for net, (_, high) in gates.spans.items()}
+    drop_hp = ends["HP"] + 0.25
+    routes = ((low_y, "OUTP", "LP", right + 0.55), (low_y, "OUTN", "LN", right + 1.15),
+              (high_y, "OUTP", "HP", drop_hp), (high_y, "OUTN", "HN", max(ends["HN"] + 0.25, drop_hp + 0.8)))
+    for cy, output, net, x in routes:
+        y1, y2 = cy + comparator_cell.track_y[output], gates_y + gates.track_y[net]
+        wire(c, "metal2", [(right, y1), (x, y1)])
+        via(c, x, y1, "metal2", "metal4")
+        wire(c, "metal4", [(x, y1), (x, y2)])
+        via(c, x, y2, "metal3", "metal4")
+        if x < ends[net]:
+            wire(c, "metal3", [(x, y2), (ends[net], y2)])
+
     y += top(comparator_cell) - bottom(comparator_cell) + 3.0
     y -= bottom(amp)
     ox, oy = edge - amp.edge, y
@@ -1007,18 +1066,36 @@ def stage1():
     floor.add(amp.right, ox, oy, "right", edge=amp.right.edge, draw=False, rename={"OUTN": "VOUTN"})
     y += top(amp) + 2.0
     corridor = y
-    y += len(CORRIDOR) * 0.6 + 2.0
-    tp_y = y + 0.5
-    y += 9.2 + 1.5
+    y += len(CORRIDOR) * 0.6 + 7.5
     ax, ay = -AXIS, y
     floor.add(array["P"], ax, ay, "left", edge=array["P"].edge)
     floor.add(array["N"], ax, ay, "right", edge=array["N"].edge, draw=False)
-    for index, (net, port, trunk) in enumerate((("TPP", "INN", "left"), ("TPN", "INP", "right"))):
+
+    # TOP-PLATE SWITCHES
+    # In the open ring places between the top-plate exits, so that the top
+    # plates reach nothing but these drains and the amplifier inputs. Gate,
+    # source and tap come from the left trunk below the array.
+    switch = Device("tp", "nmos", 10, 0.13, 2)
+    base = ay - 1.5
+    for side, sign in (("P", -1), ("N", 1)):
+        exit_x = ax + array["TP"]["TP" + side][0]
+        x = exit_x + sign * switch.drain_x
+        place(c, switch.cell, x, base, mirror_x=sign > 0)
+        wire(c, "metal3", [(exit_x, base + switch.drain_y), (exit_x, ay - 8.6)])
+        via(c, x - sign * switch.source_x, base + switch.source_y, "metal1", "metal2")
+        gate_x = x - sign * switch.gate_x
+        rect(c, "metal3", gate_x - 0.145, base + switch.gate_y - 0.26, gate_x + 0.145, base + switch.gate_y + 0.26)
+    tap_width = 2 * switch.drain_x + 6.0
+    place(c, pcell("ptap1", w="%gu" % tap_width, l="0.78u"), -tap_width / 2, base - 2.4)
+    via(c, 0.0, base - 2.01, "metal1", "metal2")
+    floor.stub("VSS", 0.0, base - 2.01, "left")
+    floor.stub("VCMI", ax + array["TP"]["TPN"][0] + switch.drain_x - switch.source_x, base + switch.source_y, "left")
+    floor.stub("PSE", ax + array["TP"]["TPN"][0] + switch.drain_x - switch.gate_x, base + switch.gate_y, "left")
+
+    for index, (net, port) in enumerate((("TPP", "INN"), ("TPN", "INP"))):
         px, py = ax + array["TP"][net][0], ay + array["TP"][net][1]
         qx, qy = ox + amp.inputs[port][0], oy + amp.inputs[port][1]
         wire(c, "metal3", [(px, py + 0.2), (px, qy + 1.0 - index * 0.6)])
-        via(c, px, tp_y, "metal2", "metal3")
-        floor.stub(net, px, tp_y, trunk)
         ym = qy + 1.0 - index * 0.6
         via(c, px, ym, "metal2", "metal3")
         wire(c, "metal2", [(px, ym), (qx, ym)])
