@@ -990,15 +990,17 @@ class Floor:
 
 BOOTS = {"in": (18, 35), "cal": (9, 24), "fl": (20, 31), "dac": (8, 23)}
 # The outputs and the Cf bottom plates lie next to each other, inside, with an
-# empty track on either side. The inputs and levels lie outside, past the
-# quiet lines, so that an input step reaches neither through the trunks.
-LEFT = ["VSS", None, "VOUTP", "BCFP", None, "VDD", "BSAP", "BSBP", "BZP", "BZN", "GIP", "GCP", "GDP", "PSE", "VCMI",
-        "XNL", "XNH", "XLB", "XHB", "VREFP", "VREFN", "GA", "GS", "IB", "LC", "T20", "T12", "PA", "CKIN", "CKCAL", "CKDAC", "VINP", "VINN", "VCM", "VCALP"]
-RIGHT = ["VSS", None, "VOUTN", "BCFN", None, "VDD", "VDDD", "BSAN", "BSBN", "BZN", "GIN", "GCN", "GDN", "XL", "XH", "XNLB",
+# empty track on either side. Past it runs the input of the other half, which
+# takes back the differential part of what the input switch couples onto the
+# Cf bottom plate. The other inputs and the levels lie outside, past the quiet
+# lines.
+LEFT = ["VSS", None, "VOUTP", "BCFP", None, None, "VINN", "VDD", "BSAP", "BSBP", "BZP", "BZN", "GIP", "GCP", "GDP", "PSE", "VCMI",
+        "XNL", "XNH", "XLB", "XHB", "VREFP", "VREFN", "GA", "GS", "IB", "LC", "T20", "T12", "PA", "CKIN", "CKCAL", "CKDAC", "VINP", "VCM", "VCALP"]
+RIGHT = ["VSS", None, "VOUTN", "BCFN", None, None, "VINP", "VDD", "VDDD", "BSAN", "BSBN", "BZN", "GIN", "GCN", "GDN", "XL", "XH", "XNLB",
          "XNHB", "XNL", "XNH", "XLB", "XHB", "VREFP", "VREFN", "PA", "CKIN", "CKCAL", "CKDAC", "PS",
          "CALDAC", "DH", "DL", "VINN", "CALIN", "VCALN"]
 # BZN crosses between two VSS lines.
-CORRIDOR = ["VSS", "BZN", "VSS", "VINN", "VDD", "VREFP", "VREFN", "PA", "CKIN", "CKCAL", "CKDAC",
+CORRIDOR = ["VSS", "BZN", "VSS", "VINP", "VINN", "VDD", "VREFP", "VREFN", "PA", "CKIN", "CKCAL", "CKDAC",
             "XNL", "XNH", "XLB", "XHB"]
 PORTS = ["VDD", "VDDD", "VSS", "VINP", "VINN", "VOUTP", "VOUTN", "VREFP", "VREFN", "VCM", "VCMI", "IB", "T20",
          "T12", "VCALP", "VCALN", "PS", "PSE", "PA", "LC", "GS", "GA", "CALIN", "CALDAC", "DH", "DL"]
@@ -1123,6 +1125,9 @@ def stage1():
                       skip=("G",) if kind == "fl" else (), layer="metal4")
         block = sides[side]
         floor.add(block, x, y - bottom(block), trunk, mirror=mirror, layer="metal4")
+    # The right trunk's VINP runs as far down as the left trunk's VINN, so that
+    # both Cf bottom plates see the same length of the other input.
+    floor.taps[("right", "VINP")].append(min(floor.taps[("left", "VINN")]))
     return floor.finish(PORTS)
 
 
