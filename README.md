@@ -79,22 +79,22 @@ the ramp at the other corners (`doc/notes/residue-common-mode.md`).
 `layout/stage1.py` draws the stage-1 slice from the kit's PCells and standard cells (`doc/notes/stage1-layout.md`):
 each side's Cs halves, Cz and Cf as 16 units in a point-symmetric block of one array with a ring of dummies,
 the OTA input pair in ABBA order, the two halves mirrored, every port labelled on Metal3 in the top cell.
-`signoff run signoff/stage1.toml` (run by CI after `make layout`) gives, on 2026-12-21 at commit 22a7f34:
+`signoff run signoff/stage1.toml` (run by CI after `make layout`) gives, on 2026-12-21 at commit 44c1223:
 
 | item | result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation (density and antenna rules not run) |
-| LVS against `spice/stage1_drawn.spice` | match, 272 devices and 131 nets |
-| area (own row `stage1_area`, 30,000 um2) | 38,769 um2, 214.4 by 180.8 um, pending |
-| settle on the extracted stage 1 (own row `stage1_settle`, 10 ns) | 13.1 ns at tt, 12.6 at ss_hot, 12.1 at ss_cold, 13.4 at ff_cold, pending |
+| LVS against `spice/stage1_drawn.spice` | match |
+| area (own row `stage1_area`, 30,000 um2) | 36,030 um2, 208.7 by 172.6 um, pending |
+| settle on the extracted stage 1 (own row `stage1_settle`, 10 ns) | 5.4 and 7.6 ns at tt, 13.5 and 8.0 at ss_hot, 12.7 and 6.7 at ss_cold, 3.2 and 6.9 at ff_cold (conversions 6 and 8), pending |
 | planted fault: VREFP and VREFN labels swapped | caught by LVS |
 
-The extracted stage 1 misses the settle limit at every corner. Its top plates carry about 77 fF of wiring
-against the 10 fF that the schematic estimated, which lowers the feedback factor, and in the bench's
-conversion 6 the input steps by 0.78 V late in the stretched amplify phase and couples through the drawn
-input switch onto the Cf bottom plate. The converter's benches in `signoff/crest_pipe.toml` therefore still
-simulate the stage-1 schematic with its estimated wire loads, and the rows settle and comparator_offset are
-not yet judged on the extracted stage 1.
+The extracted stage 1 meets the settle limit at tt and ff_cold and misses it at the slow corners in
+conversion 6, where the residue creeps in with a slow tail that the wiring of the sub-DAC side doubles. The
+top plates now carry about 30 fF of wiring besides their plate edge (77 fF before), and the differential part
+of the input switch's coupling onto the Cf bottom plate is taken back in the trunks. The converter's benches
+in `signoff/crest_pipe.toml` therefore still simulate the stage-1 schematic with its estimated wire loads, and
+the rows settle and comparator_offset are not yet judged on the extracted stage 1.
 
 ## Mismatch run
 
