@@ -105,18 +105,37 @@ devices. Every fit run and ramp run holds the same circuit in the same order, so
 bench checks it: each run prints the draw of one device in stage 7 and the bench stops if any differs (a check
 by hand on two such decks gave the same draws for devices in stages 1 and 7 and the bias block).
 
-The run has not completed. Three attempts, all at seed 11 on 2026-12-21, stopped in the run that fits stage 2,
-at 7.97 ns, with "timestep too small" in a diode of an isolated p-well of a stage-1 bootstrap:
+The first three attempts, all at seed 11 on 2026-12-21, stopped in the run that fits stage 2, at 7.97 ns,
+with "timestep too small" in a diode of an isolated p-well of a stage-1 bootstrap. Every stop was in the well
+of a bootstrap that idles in that run, while its well decayed to VSS under steps of 0.4 ns; the same decks
+without a draw run through.
 
 | commit | change | where it stopped |
 |---|---|---|
-| 1415f6c | first run | input bootstrap's well, `xs1.x1.xm.xbip.xiso` |
+| 1415f6c | first run | stage 2's fit, input bootstrap's well, `xs1.x1.xm.xbip.xiso` |
 | 22a7f34 | stage 1 restructured for LVS (same devices) | the same |
-| 080af49 | 100 Newton iterations a time point (`itl4`), taken out again | level bootstrap's well, `xs1.x1.xm.xwcn` |
+| 080af49 | 100 Newton iterations a time point (`itl4`), taken out again | stage 2's fit, level bootstrap's well, `xs1.x1.xm.xwcn` |
+| 78247eb, not kept | 1 Tohm from every node to ground (`rshunt`) | stage 1's fit, at 7.94 ns, `xs1.x1.xm.xwip` |
+| 8ea83b1 | steps of at most 0.1 ns in the mismatch runs (`MISMATCH_MAX_STEP`) | see below |
 
-In the first two attempts the fit runs of stages 1 and 7 reached their ends; the others were not looked at. The same whole-converter deck at tt without mismatch runs through
-(`adc_ramp` above), and the same stop at ff_cold in the bias block's boosters went away when they left the
-isolated well. No figure of the calibration under mismatch exists yet.
+With the shorter steps `make mismatch` ran through (commit 8ea83b1, seed 11, 2026-12-21; its fits and chunks
+are those of that commit, before the fit took the sampled input and the chunks started at mid-scale):
+
+| figure | value |
+|---|---|
+| corrected ramp, worst | 3.96 LSB (at -94 mV) |
+| mean of the corrected error (converter offset, not corrected by design) | -2.14 LSB |
+| corrected ramp about its mean | within 1.91 LSB |
+| uncorrected ramp, worst | 7.51 LSB |
+| each stage against its own coefficients, referred to the input | 0.46 LSB (stage 1) to 0.01 LSB (stage 7) |
+| stage 1 g, alpha1, alpha3 | 1.9456, 0.9754, -0.0023 |
+| stages 2 to 7 g | 1.9401, 1.9408, 1.9367, 1.9399, 1.9385, 1.9455 |
+| draw of the probe device in every run | 1.600 mV in all nine runs |
+| CPU | 7,147 s for the seven fit runs, 5,799 s for the two chunks |
+
+The calibration takes out the draw's gain and capacitor errors: every stage agrees with its own fitted
+coefficients within half an LSB. What is left above 3 LSB is the draw's converter offset, which the stage
+offsets c1 and c2 describe but the correction leaves in, as the architecture intends.
 
 ## Crossings of the ranges
 
