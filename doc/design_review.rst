@@ -165,7 +165,8 @@ Review of the first landing
      - CMFB switches scaled with their capacitors (a replica of the input pair for VBN held the
        common mode better but slowed settling past 10 ns at ss_hot and was taken out); 250 fF on each
        flash input; reads of the bench taken from ngspice's own time points, not an interpolated grid;
-       four warm-up conversions a chunk (``doc/notes/ramp-miss.md``).
+       four warm-up conversions a chunk; at the slow corners each chunk starts at mid-scale and the
+       fit takes the input that each conversion sampled (``doc/notes/ramp-miss.md``).
      - ``adc_ramp`` prints each stage's consistency with its own coefficients (``stage1_error_lsb`` to
        ``stage7_error_lsb``) and each residue's common mode at every corner; ``residue_cm`` (a plain
        deck) for the common-mode chain.
@@ -199,8 +200,12 @@ Review of the first landing
      - low
      - Clock gap 0.35 ns at ff_cold; bootstrap stress 1.38 V at ff_cold; switch flatness 12.5%.
      - The new bootstrap ties the switch body to its bottom plate in an isolated p-well: 1% flat.
-       Its stress is 1.41 V at ff_cold and 1.27 V at tt. The gap is unchanged.
-     - ``make ron``; ``signoff/pending`` (``bootsw_stress``, ``clkgen_gap``).
+       Its stress is 1.41 V at ff_cold and 1.27 V at tt. The gap is unchanged: kit-cell delays spread
+       2.45 times over the corners against the 2.25 that its window allows. P2 gained a second driver
+       for its edge at ss_hot.
+     - ``make ron``; own rows ``clock_gap``, ``clock_edge`` and ``clock_latch`` (``clock_gap`` bench
+       in the whole converter, every corner); ``signoff/pending`` (``bootsw_stress``, ``clock_gap``,
+       ``clock_latch``).
 
 Deviations from the plan
 ------------------------
