@@ -237,7 +237,7 @@ the plan's form unworkable.
 - The bootstrapped switch's body is its bottom plate, in the kit's isolated p-well (``isolbox``).
 - The bias block's two CMFB gate boosters have their NMOS on the substrate, not in an isolated well. They
   switch a constant VCM and need no flatness, and in the isolated well one of them stopped the
-  whole-converter transient at ff_cold (``doc/notes/helper-bench-faults.md``).
+  whole-converter transient at ff_cold (``doc/notes/block-simulation-faults.md``).
 - Stage 1 is drawn (``layout/stage1.py``) and checked against ``spice/stage1_drawn.spice``, the stage
   cell without its estimated wire loads and without the bootstrap wells, whose diodes Magic does not
   extract. The converter's benches still simulate ``spice/stage1.spice`` with the estimated loads, because

@@ -109,7 +109,7 @@ The early gates remove 16 to 19 mV of offset. With Ca below Cr the dependence on
 
 ### Runs
 
-Two designs were run through the sign-off benches at the corners in the brief, both with 3 more MOS per OTA than the present one (19 instead of 16):
+Two designs were run through the sign-off benches at the four corners, both with 3 more MOS per OTA than the present one (19 instead of 16):
 - N1 is F2 without Cc. It fits the present ports.
 - E is N2 with XSRA and XSRB on two new gates, GAE and GSE, which rise with GA and GS and fall with the early phases. In the runs below they come from two more `gateboost` instances on P1E and P2E in the deck, and the stages pass them on. In the design the bias block would make them, with 18 more MOS there.
 

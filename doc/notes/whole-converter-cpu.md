@@ -5,7 +5,7 @@ The plan put the 128-conversion ramp at about 25 CPU-minutes a corner. The first
 What was done:
 - The calibration decode (290 MOS) and the ladder's level and shift registers with their decoders (about 420 MOS) moved to the engine, which drives per-stage selects and the DAC codes that stay static through a conversion.
 - Each stage lost its zero-input path (a bootstrap and five switches): for a zero input it samples the ladder's idle code.
-- The bootstrapped switch went from 19 to 10 MOS (`doc/notes/helper-bench-faults.md`). The converter holds 1,914 MOS, and `tests/test_device_count.py` holds it to 2,000.
+- The bootstrapped switch went from 19 to 10 MOS (`doc/notes/block-simulation-faults.md`). The converter holds 1,914 MOS, and `tests/test_device_count.py` holds it to 2,000.
 - The `tran` step of the whole-converter decks is 400 ps instead of 100 ps, which caps ngspice's step less often: a 150 ns trial at tt took 7,276 Newton iterations against 9,234. Method trap took 5,357, but the kit's models stall more often under it, so gear stays. The decks write ngspice's own time points rather than a `linearize` grid, because a grid of the step interpolated the residues across the phase edges where they are read.
 - The three stage cells are fitted in one run of 0.57 us, each with a ladder of its own, and the ramp runs as two chunks of 64 conversions, each after four warm-up conversions, 3.56 us in all, started from the slow nodes that the fit run reached at the same corner.
 
