@@ -21,7 +21,7 @@ CAL_IN, CAL_DAC, CAL_FLASH, CAL_LEVEL, CAL_SHIFT (from the engine) -> each stage
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit 131917e (2026-12-21), whose circuit is the present
+Figures from the clean-clone run of `.ci/run` on commit a3d3d0b (2026-12-21), whose circuit is the present
 one, unless a local run is named; CI's wall time is recorded under CPU time below. Every figure is
 from transistor-level schematics with estimated wire loads. Stage 1 is drawn (below), but the converter's
 benches do not simulate its extracted netlist yet, and no row is judged on the model, which is not built. The verdict of `signoff run` is SIGNOFF OPEN: every row that
@@ -29,44 +29,54 @@ fails is on `signoff/pending`.
 
 | row | limit | figure | corners | source, run | state |
 |---|---|---|---|---|---|
-| ramp_typical | 3 LSB | 1.70 LSB (4.53 LSB uncorrected) | tt | schematic, `adc_ramp` | met |
-| ramp | 3 LSB | 1.70 (tt), 7.66 (ss_hot), 4.65 (ss_cold), 1.71 (ff_cold) LSB | every corner | schematic, `adc_ramp` | pending: missed at ss_hot and ss_cold |
+| ramp_typical | 3 LSB | 1.58 LSB (4.53 LSB uncorrected) | tt | schematic, `adc_ramp` | met |
+| ramp | 3 LSB | 1.58 (tt), 1.60 (ss_hot), 1.84 (ss_cold), 1.71 (ff_cold) LSB | every corner | schematic, `adc_ramp` | met |
 | power | 10 mW | 2.97 mW | tt | schematic, `adc_ramp` | met |
-| settle | 10 ns | 8.16 ns (ss_hot) | every corner | schematic, `settle` | met |
-| settle_50 (stretch) | 0.1 % | 0.066 % (ss_hot) | every corner | schematic, `settle_50` | met |
+| settle | 10 ns | 8.15 ns (ss_hot) | every corner | schematic, `settle` | met |
+| settle_50 (stretch) | 0.1 % | 0.067 % (ss_hot) | every corner | schematic, `settle_50` | met |
 | phase_margin | 60 deg | 100.5 deg (ff_cold) | every OTA at every corner | schematic, `ota_loop` | met |
 | cmfb_startup | 1000 ns | 412 ns (ss_hot) | every OTA from each rail, every corner | schematic, `cmfb_start` | met |
 | boot_startup | 500 ns | 37.3 ns | every corner | schematic, `boot_start` | met |
 | comparator_offset | 15 mV sigma | 6.44 mV | tt, 30 fixed seeds | schematic, `cmp_offset` | met |
 | threshold_taps (own) | 1 mV | 0.030 mV (worst corner) | every corner | schematic, `ladder_check` | met |
+| clock_edge (own) | 0.1 ns | 0.089 ns (ss_hot) | every corner | schematic, `clock_gap` | met |
+| clock_gap (own) | 0.4 to 0.9 ns | 0.334 ns (ff_cold) to 0.851 ns (ss_cold) | every corner | schematic, `clock_gap` | pending: under 0.4 ns at ff_cold |
+| clock_latch (own) | 0.05 ns | 0.062 ns (ss_hot) | every corner | schematic, `clock_gap` | pending: over at ss_hot and ss_cold |
 | sndr, sfdr, g_agree | 52 dB, 62 dB, 0.3 % | not built | | model | pending |
 | engine_* | | not built | | logic | pending |
 
-`adc_ramp` at tt gave the same figures in a local run on commit 22a7f34. At ss_hot and ss_cold the
-consistency figures name stage 1 (5.0 and 3.3 LSB from its own coefficients, stages 2 to 7 within 0.9
-LSB), whose large-signal residue there is not held by the cubic fitted on the calibration levels
-(`doc/notes/ramp-miss.md`).
+The ramp at the slow corners was 7.66 LSB (ss_hot) and 4.65 LSB (ss_cold) in the CI run on commit 131917e.
+Two bench effects made most of it: the first chunk started at the negative end of the ramp, where what the
+warm-up left of the start cost most, and the fit read the ladder's idle code as a zero input while stage 1's
+level source still held 0.2% of the level before. Each chunk now starts at mid-scale and the fit takes the
+input that each conversion sampled (`doc/notes/ramp-miss.md`). Every stage then agrees with its own
+coefficients within 0.38 LSB referred to the input at every corner.
 
 Other figures of the same runs (tt unless named):
 
 | figure | value | run |
 |---|---|---|
-| stage1 g, alpha1, alpha3 by self-measurement | 1.9601, 0.9805, 0.0148 | `adc_ramp` |
-| stage2 g, alpha1, alpha3 | 1.9556, 0.9773, 0.0125 | `adc_ramp` |
-| stage3 cell g, alpha1 (used for stages 3 to 7) | 1.9373, 0.9682 | `adc_ramp` |
+| stage1 g, alpha1, alpha3 by self-measurement | 1.9588, 0.9792, 0.0132 | `adc_ramp` |
+| stage2 g, alpha1, alpha3 | 1.9547, 0.9772, 0.0123 | `adc_ramp` |
+| stage3 cell g, alpha1 (used for stages 3 to 7) | 1.9372, 0.9682 | `adc_ramp` |
+| g of the three cells at ss_hot, ss_cold, ff_cold | 1.871 to 1.930, 1.904 to 1.923, 1.950 to 1.965 | `adc_ramp` |
+| stage1 alpha3 at ss_hot, ss_cold, ff_cold | 0.0445, 0.0103, 0.0085 | `adc_ramp` |
 | largest residue of the fit | 0.891 Vref | `adc_ramp` |
-| each stage against its own coefficients, referred to the input | 0.75 LSB (stage 1) to 0.02 LSB (stage 7) | `adc_ramp` |
-| residue common mode, stages 1 to 7 | 596, 592, 587, 580, 570, 560, 534 mV | `adc_ramp` |
+| each stage against its own coefficients, referred to the input | 0.21 LSB (stage 1) to 0.02 LSB (stage 7); 0.38 LSB at ss_hot | `adc_ramp` |
+| residue common mode, stages 1 to 7 | 596, 592, 587, 579, 569, 558, 532 mV | `adc_ramp` |
 | VREFP - VREFN, ramp against fits | 0.08 mV | `adc_ramp` |
-| threshold taps at the decisions after calibration ends | 0.36 mV (read among the warm-up's start-up transients) | `adc_ramp` |
+| threshold taps at the decisions after calibration ends | 0.14 mV (read among the warm-up's start-up transients) | `adc_ramp` |
+| power at ss_hot, ss_cold, ff_cold | 2.55, 2.55, 3.42 mW | `adc_ramp` |
 | OTA DC gain | 24.7 dB (ss_hot) to 27.6 dB (ff_cold), 26.7 dB at tt | `ota_loop` |
 | stage-1 gm | 2.73 mS at ss_hot, 3.22 mS at tt | `ota_loop` |
+| stage-1 OTA compression at 0.164 V per side of residue | 0.65 mV at tt, 3.89 mV at ss_hot | `make swing` |
 | bootstrapped switch on-resistance at ss_cold, 0.35 to 0.85 V | 0.98% spread at 24u, 1.4% at 2u | `make ron` |
 | largest voltage across two terminals of a bootstrap device | 1.41 V at ff_cold | `make ron` |
-| crest_adc | 1,926 MOS | `tests/test_device_count.py` |
+| crest_adc | 1,930 MOS | `tests/test_device_count.py` |
 
 The ramp error along the input is `doc/plots/ramp_error.png`, and stage 1 under self-measurement
-`doc/plots/self_measurement_stage1.png`, both drawn by `tools/plots.py` from the `adc_ramp` run above.
+`doc/plots/self_measurement_stage1.png`, both drawn by `tools/plots.py` from an `adc_ramp` run at tt on
+commit 22a7f34, before the fit took the sampled input; they have not been redrawn from the runs above.
 
 Every capacitor of a stage samples the input, and only Cs takes the sub-DAC, with Cs equal to Cf plus a
 part Cz that behaves as D = 0, so alpha1 stays at g/2 and g is 1.94 to 1.96 at tt instead of the first
@@ -79,14 +89,14 @@ the ramp at the other corners (`doc/notes/residue-common-mode.md`).
 `layout/stage1.py` draws the stage-1 slice from the kit's PCells and standard cells (`doc/notes/stage1-layout.md`):
 each side's Cs halves, Cz and Cf as 16 units in a point-symmetric block of one array with a ring of dummies,
 the OTA input pair in ABBA order, the two halves mirrored, every port labelled on Metal3 in the top cell.
-`signoff run signoff/stage1.toml` (run by CI after `make layout`) gives, on 2026-12-21 at commit 44c1223:
+`signoff run signoff/stage1.toml` (run by CI after `make layout`) gives, in the CI run on commit a3d3d0b (2026-12-21):
 
 | item | result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation (density and antenna rules not run) |
 | LVS against `spice/stage1_drawn.spice` | match |
 | area (own row `stage1_area`, 30,000 um2) | 36,030 um2, 208.7 by 172.6 um, pending |
-| settle on the extracted stage 1 (own row `stage1_settle`, 10 ns) | 5.4 and 7.6 ns at tt, 13.5 and 8.0 at ss_hot, 12.7 and 6.7 at ss_cold, 3.2 and 6.9 at ff_cold (conversions 6 and 8), pending |
+| settle on the extracted stage 1 (own row `stage1_settle`, 10 ns) | 5.35 and 7.63 ns at tt, 13.48 and 7.98 at ss_hot, 12.70 and 6.73 at ss_cold, 3.18 and 6.85 at ff_cold (conversions 6 and 8), pending |
 | planted fault: VREFP and VREFN labels swapped | caught by LVS |
 
 The extracted stage 1 meets the settle limit at tt and ff_cold and misses it at the slow corners in
@@ -162,7 +172,8 @@ offset. The whole converter was not run at these crossings.
 
 | bench | CPU per corner | note |
 |---|---|---|
-| adc_ramp | 543 s for the fit (0.57 us of three stage cells and their load) and 4,681 s for the ramp (two chunks, 3.56 us of the converter), 87 CPU-minutes at tt, 58 minutes of wall time on a machine shared with other runs | `signoff sim ... adc_ramp --corner tt`, commit 22a7f34, 2026-12-21 |
+| adc_ramp | 532 s for the fit (0.57 us of three stage cells and their load) and 4,680 s for the ramp (two chunks, 3.56 us of the converter) at tt; 5,212, 5,024, 5,496 and 5,453 CPU-seconds in all at tt, ss_hot, ss_cold and ff_cold | CI run on commit a3d3d0b, 2026-12-21 |
+| clock_gap | about 2 CPU-minutes (the whole converter for three periods) | `signoff sim ... clock_gap` |
 | settle on the extracted stage 1 (`signoff/stage1.toml`) | about 100 s a corner, with DRC 19 s, LVS 5 s and extraction 5 s | `signoff run signoff/stage1.toml`, 414 s of wall time for its rows |
 | settle, settle_50 | about 3 CPU-minutes | one stage-1/stage-2 transient each |
 | cmp_offset | about 40 s a sample, 30 samples at tt | |
@@ -170,13 +181,14 @@ offset. The whole converter was not run at these crossings.
 | cmfb_start | about 40 s | |
 | ota_loop, boot_start | a few seconds | |
 
-`.ci/run` on a clean clone of commit 131917e (2026-12-21, empty HOME, a copy of `shared` beside it, nothing
-else running) passed in 4,239 s (70.7 minutes), over the 60-minute aim: 46 unit tests passed, the lock
-passed, `signoff/crest_pipe.toml` was SIGNOFF OPEN with 8 of 21 items passed (3,914 s of rows and 315 s for
-the planted fault) and `signoff/stage1.toml`, run beside it, SIGNOFF OPEN (676 s of rows), with every
-failure on `signoff/pending`. `adc_ramp` took 5,269, 5,168, 5,515 and 5,504 CPU-seconds at tt, ss_hot,
-ss_cold and ff_cold; the four corners' two chunks each fill the eight cores for about 45 minutes, which
-sets CI's length. The earlier run on commit de94545 took 68 minutes. `doc/notes/whole-converter-cpu.md` has the device and step choices behind these figures.
+`.ci/run` on a clean clone of commit a3d3d0b (2026-12-21, empty HOME, a copy of `shared` beside it, nothing
+else running apart from a one-minute source check) passed in 4,028 s (67.1 minutes), over the 60-minute aim: 53 unit tests passed, the lock
+passed, `signoff/crest_pipe.toml` was SIGNOFF OPEN with 10 of 24 items passed (3,714 s of rows and 305 s for
+the planted fault) and `signoff/stage1.toml`, run beside it at a lower priority, SIGNOFF OPEN (1,708 s of
+rows), with every failure on `signoff/pending`. `adc_ramp` is now the first bench of `signoff/blocks.toml`,
+so its four runs start first, but their fits share the cores with every other bench: 20 minutes into the
+run the chunks at tt had just begun, and the eight chunks then filled the cores for about 40 minutes. The
+run on commit 131917e took 70.7 minutes and the one on de94545 68 minutes. `doc/notes/whole-converter-cpu.md` has the device and step choices behind these figures.
 
 ## Running it
 

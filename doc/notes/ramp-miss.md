@@ -25,3 +25,5 @@ Runs of `adc_ramp` at ss_hot, read conversion by conversion, showed that the wor
 
 - **Start-up at the chunk's first conversion.** The first chunk began at the negative end of the ramp, where stage 1's residue is -0.82 Vref and its compression is steepest. In the trial run, against stage 1's own coefficients, its first conversions erred by 9.3, 5.2, 2.4, 2.2 and 1.2 LSB (referred to the input), then stayed within 0.6 LSB, while its output common mode moved by 14 mV. Four warm-up conversions leave that much of the start behind, and the ramp's 3.6 us budget has no room for more. Each chunk now starts at its end nearer mid-scale (the first chunk runs down from mid-scale), so the last of the start-up meets small residues.
 - **The level held into the zero-input conversions.** Each level of the fit takes a conversion with the input at the ladder's idle code and the level on the sub-DAC, then one with the level on both paths. The ladder's level outputs have not quite returned to idle when the next zero-input conversion samples. Stage 1's cell held 0.206% of the last level at ss_hot and 0.044% at tt (stages 2 and 3 under 0.01%, since their sampling capacitors are two and four times smaller), and the levels alternate in sign, so the fit bent stage 1's small levels (a slope 7% steeper at plus and minus 1/16 than at 4/16 at ss_hot). The fit now reads the input each conversion actually sampled, where its sampling phase ends, and solves the first step with g times that input (`tools/pipeline.py`, `fit_stage`). In the run on commit f22710c at ss_hot stage 1 then fits g 1.9301, alpha1 0.9661 and alpha3 0.0445, against 1.9355, 0.9719 and 0.0529 read as zero. The engine cannot read what was sampled, so the level order or an idle conversion between levels must keep this out of its estimates (listed as `level_settling`).
+
+With both changes the corrected ramp lands within 1.58 LSB at tt, 1.60 at ss_hot, 1.84 at ss_cold and 1.71 at ff_cold (4.53, 8.92, 7.30 and 4.52 LSB uncorrected), and every stage agrees with its own coefficients within 0.38 LSB referred to the input (CI run on commit a3d3d0b, 2026-12-21). The row `ramp` is met at every corner. The residue common mode still falls to 532 to 545 mV at stage 7.
