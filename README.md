@@ -81,8 +81,7 @@ commit 22a7f34, before the fit took the sampled input; they have not been redraw
 Every capacitor of a stage samples the input, and only Cs takes the sub-DAC, with Cs equal to Cf plus a
 part Cz that behaves as D = 0, so alpha1 stays at g/2 and g is 1.94 to 1.96 at tt instead of the first
 cut's 1.83 (`doc/notes/ota-gain.md`). The ramp's causes and their repairs are in
-`doc/notes/ramp-miss.md`; the residue common mode still falls along the pipeline, which is what limits
-the ramp at the other corners (`doc/notes/residue-common-mode.md`).
+`doc/notes/ramp-miss.md`; the residue common mode still falls along the pipeline (`doc/notes/residue-common-mode.md`).
 
 ## Drawn stage 1
 

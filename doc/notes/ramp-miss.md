@@ -12,11 +12,11 @@ The first whole-converter ramp at tt converted every step, and the correction wi
 
 ## Where it stands
 
-At tt the corrected ramp now lands within 1.84 LSB (5.42 LSB uncorrected), and every stage agrees with its own coefficients within 1.14 LSB referred to the input (`signoff sim signoff/crest_pipe.toml adc_ramp --corner tt`, 2026-12-21). With the present ladder, whose level DACs draw a current that follows the level only, it lands within 1.70 LSB (4.53 LSB uncorrected), stage 1 agrees with its coefficients within 0.75 LSB and the common mode falls to 534 mV at stage 7 (the same command at commit 22a7f34, plot `doc/plots/ramp_error.png`). The residue common mode still falls from 595 mV at stage 1 to 522 mV at stage 7. At ss_cold, where the comparators' input pairs have the least overdrive, a development run before the last repairs gave 9.55 LSB, with stages 5 to 7 tripping far from their thresholds and residues reaching 1 Vref. The row `ramp` stays pending at the corners other than tt until the common mode is held.
+At tt the corrected ramp now lands within 1.84 LSB (5.42 LSB uncorrected), and every stage agrees with its own coefficients within 1.14 LSB referred to the input (`signoff sim signoff/crest_pipe.toml adc_ramp --corner tt`, 2026-12-21). With the present ladder, whose level DACs draw a current that follows the level only, it lands within 1.70 LSB (4.53 LSB uncorrected), stage 1 agrees with its coefficients within 0.75 LSB and the common mode falls to 534 mV at stage 7 (the same command at commit 22a7f34, plot `doc/plots/ramp_error.png`). The residue common mode still falls from 595 mV at stage 1 to 522 mV at stage 7. At ss_cold, where the comparators' input pairs have the least overdrive, a development run before the last repairs gave 9.55 LSB, with stages 5 to 7 tripping far from their thresholds and residues reaching 1 Vref.
 
 ## Corners
 
-In CI at commit 131917e (2026-12-21) the corrected ramp landed within 1.70 LSB at tt, 7.66 at ss_hot, 4.65 at ss_cold and 1.71 at ff_cold (4.53, 8.92, 7.30 and 4.52 LSB uncorrected). The consistency figures name stage 1 at the slow corners: it departs from its own coefficients by 5.0 LSB at ss_hot and 3.3 LSB at ss_cold, while stages 2 to 7 stay within 0.9 LSB. At ss_hot its fitted alpha3 is 0.053 (0.015 at tt), the worst error sits at the negative end of the ramp (7.66 LSB at -360 mV input, stage-1 residue -0.82 Vref), and errors of about 2.5 LSB sit next to stage 1's thresholds at plus and minus 105 mV. The back end's thresholds no longer limit the slow corners, although the residue common mode still falls to 534 to 547 mV at stage 7. Stage 1's large-signal residue at the slow corners, beyond what a cubic fitted on the calibration levels holds, is what the next repair must address.
+In CI at commit 131917e (2026-12-21) the corrected ramp landed within 1.70 LSB at tt, 7.66 at ss_hot, 4.65 at ss_cold and 1.71 at ff_cold (4.53, 8.92, 7.30 and 4.52 LSB uncorrected). The consistency figures name stage 1 at the slow corners: it departs from its own coefficients by 5.0 LSB at ss_hot and 3.3 LSB at ss_cold, while stages 2 to 7 stay within 0.9 LSB. At ss_hot its fitted alpha3 is 0.053 (0.015 at tt), the worst error sits at the negative end of the ramp (7.66 LSB at -360 mV input, stage-1 residue -0.82 Vref), and errors of about 2.5 LSB sit next to stage 1's thresholds at plus and minus 105 mV. The back end's thresholds no longer limit the slow corners, although the residue common mode still falls to 534 to 547 mV at stage 7. We first took stage 1's large-signal residue beyond the cubic for the cause; the next section shows that two bench effects made most of it.
 
 
 ## Slow corners: two bench effects
