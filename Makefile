@@ -34,8 +34,9 @@ swing: ## stage-1 OTA's residue linearity in its amplify configuration at four c
 	sed -e "s/mos_tt/mos_$$2/" -e "s/dio_tt/dio_$$2/" -e "s/cap_typ/cap_$$3/" -e "s/res_typ/res_$$3/" \
 	    -e "s/^\.temp .*/.temp $$4/" -e "s/^\.param vdd=.*/.param vdd=$$5/" -e 's|\.\./spice/|$(CURDIR)/spice/|' \
 	    benches/ota_swing.sp > build/swing/ota_swing_$$1.sp; \
-	(cd build/swing && echo "corner $$1" && PDK=ihp-sg13g2 ngspice -b ota_swing_$$1.sp 2>&1 | grep -a -E '^(residue|closed)|rror|_(db|mv|v) =') \
-	    || exit 1; done | tee build/swing/ota_swing.log
+	(cd build/swing && echo "corner $$1" && { PDK=ihp-sg13g2 ngspice -b ota_swing_$$1.sp > ota_swing_$$1.log 2>&1; \
+	    status=$$?; grep -a -E '^(residue|closed)|rror|_(db|mv|v) =' ota_swing_$$1.log; exit $$status; }) \
+	    || exit 1; done | tee build/swing/ota_swing.log; test $$(grep -c '^corner ' build/swing/ota_swing.log) -eq 4
 
 crossings: ## each block's shortest bench where the ranges cross (a recorded run, corners in signoff/crossings.toml)
 	mkdir -p build
