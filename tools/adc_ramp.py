@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+import model_sim
 import pipeline
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -598,6 +599,12 @@ def main():
     words = pipeline.dout(pipeline.correct(result["codes"], last, per_stage))
     error = pipeline.error_lsb(words, vin, vref)
     ideal = [{"g": 2.0, "alpha1": 1.0, "alpha3": 0.0}] * STAGES
+
+    # the same conversions through the engine's RTL, against its arithmetic in tools/
+    engine = model_sim.rtl_words(folder / "rtl", result["codes"], result["flash"], per_stage)
+    fixed = pipeline.engine_words(result["codes"], result["flash"].sum(axis=1),
+                                  np.zeros(len(engine), dtype=int), per_stage)
+    engine_error = pipeline.error_lsb(engine, vin, vref)
     raw = pipeline.error_lsb(pipeline.dout(pipeline.correct(result["codes"], last, ideal)), vin, vref)
 
     # each stage against its own coefficients, referred to the input
@@ -617,6 +624,8 @@ def main():
     print(f"err_lsb_max = {np.max(np.abs(error)):.3f}")
     print(f"err_lsb_worst = {pipeline.worst(error):.3f}")
     print(f"err_lsb_uncalibrated = {np.max(np.abs(raw)):.3f}")
+    print(f"rtl_err_lsb_max = {np.max(np.abs(engine_error)):.3f}")
+    print(f"rtl_word_mismatches = {int(np.sum(engine != fixed))}")
     for k, value in enumerate(stage_errors, start=1):
         print(f"stage{k}_error_lsb = {value:.3f}")
     print(f"stage_error_lsb = {max(stage_errors):.3f}")
@@ -633,6 +642,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, pipeline.InputError) as error:
+    except (BenchError, pipeline.InputError, model_sim.SimulationError) as error:
         print(f"adc_ramp: {error}", file=sys.stderr)
         sys.exit(1)

@@ -157,6 +157,43 @@ def fit_stage(level_dac, residue_dac, level_both, residue_both, cubic, input_dac
     return {"g": float(g), "alpha1": float(alpha1), "alpha3": float(alpha3), "c1": float(c1), "c2": float(c2)}
 
 
+# STATIC TRANSFER
+
+def fit_transfer(stage_input, residue, decisions, cubic=True):
+    """Least-squares fit of a stage's static transfer to equation (4) of "A
+    Calibration Technique for Pipelined ADCs Using Self-Measurement and
+    Histogram-Based Test Methods", section II, with an offset c:
+        g D_in = D_res + alpha3 D_res^3 + alpha1 D + c
+    from the input that each conversion sampled, its residue and its decision,
+    all in units of Vref. Returns g, alpha1, alpha3, c and the largest misfit
+    in Vref at the input (rms_error and max_error)."""
+    stage_input = _array("stage inputs", stage_input)
+    residue = _array("residues", residue, stage_input.size)
+    decisions = _array("decisions", decisions, stage_input.size)
+    if not np.isin(decisions, (-1, 0, 1)).all():
+        raise InputError("stage decisions must be -1, 0 or 1")
+    if not all(np.any(decisions == d) for d in (-1, 0, 1)):
+        raise InputError("need conversions with each decision -1, 0 and +1")
+    unknowns = 4 if cubic else 3
+    if stage_input.size < unknowns + 2:
+        raise InputError(f"need at least {unknowns + 2} conversions, got {stage_input.size}")
+    columns = [stage_input, -decisions, -np.ones_like(stage_input)]
+    if cubic:
+        columns.insert(2, -residue**3)
+    matrix = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, residue, rcond=None)
+    if rank < unknowns:
+        raise InputError("the conversions do not determine every coefficient")
+    g, alpha1 = solution[0], solution[1]
+    alpha3 = solution[2] if cubic else 0.0
+    c = solution[-1]
+    if g <= 0:
+        raise InputError("the fitted gain is not positive")
+    misfit = (residue + alpha3 * residue**3 + alpha1 * decisions + c) / g - stage_input
+    return {"g": float(g), "alpha1": float(alpha1), "alpha3": float(alpha3), "c": float(c),
+            "rms_error": float(np.sqrt(np.mean(misfit**2))), "max_error": float(np.max(np.abs(misfit)))}
+
+
 # WAVEFORMS
 
 def crossings(time, value, threshold, falling):
@@ -212,3 +249,101 @@ def read_table(path, names):
     if missing:
         raise InputError(f"{path}: no column {', '.join(missing)}")
     return {name: columns[name.lower()] for name in names}
+
+
+# FIXED-POINT CORRECTION OF THE ENGINE
+# The engine's arithmetic, step for step: coefficients in signed Q16, the
+# back end of stages 3 to 7 and the flash as a weighted sum, stages 2 and 1
+# with their cubic terms, an 11-bit word. Python's >> on ints is the floor
+# that the RTL's >>> is.
+
+Q16 = 1 << 16
+
+
+def q16(value):
+    """A coefficient as the engine holds it: round half away from zero."""
+    if not math.isfinite(value):
+        raise InputError("coefficient is not a finite number")
+    scaled = value * Q16
+    return int(math.floor(scaled + 0.5)) if scaled >= 0 else -int(math.floor(-scaled + 0.5))
+
+
+def _wrap(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def _saturate(value, bits):
+    top = (1 << (bits - 1)) - 1
+    return max(-top - 1, min(top, value))
+
+
+def _mul_q16(a, b):
+    return _saturate((a * b + 32768) >> 16, 20)
+
+
+def engine_weights(coefficients):
+    """h = 1/g and the weights that the engine derives from g and alpha1 by
+    its rebuild: restoring division of 2^32, then the back end folded from
+    the flash up to stage 3, and h alpha1 of stages 1 and 2."""
+    if len(coefficients) != STAGES:
+        raise InputError(f"need {STAGES} coefficient sets")
+    a1 = [q16(c["alpha1"]) for c in coefficients]
+    g = [q16(c["g"]) for c in coefficients]
+    for k, value in enumerate(g, start=1):
+        if value < (1 << 13):
+            raise InputError(f"stage {k}: g under 0.125 cannot be divided")
+    h = [min((1 << 32) // value, 131071) for value in g]
+    weights, flash = [0] * (STAGES + 1), Q16
+    for k in range(STAGES, 2, -1):
+        flash = _mul_q16(h[k - 1], flash)
+        for j in range(STAGES, k, -1):
+            weights[j] = _mul_q16(h[k - 1], weights[j])
+        weights[k] = _mul_q16(h[k - 1], a1[k - 1])
+    return {"h": h, "w": weights, "wf": flash,
+            "ws": [_mul_q16(h[0], a1[0]), _mul_q16(h[1], a1[1])],
+            "a3": [q16(coefficients[0]["alpha3"]), q16(coefficients[1]["alpha3"])]}
+
+
+def _cube(x):
+    xs = 2047 if x > 131071 else -2048 if x < -131072 else x >> 6
+    x2 = _wrap((xs * xs) >> 10, 13)
+    return _wrap((x2 * xs) >> 10, 14)
+
+
+def _cubic(a3, x3):
+    a3 = max(-32768, min(32767, a3))
+    return _wrap((a3 * x3) >> 10, 20)
+
+
+def _scale(h, value):
+    return _wrap((h * value + 32768) >> 16, 20)
+
+
+def engine_words(codes, flash_count, shifts, coefficients):
+    """Output words of the engine for aligned decisions (one row of seven
+    codes a conversion), the flash's count of set comparators and the flash
+    shift of each conversion."""
+    codes = np.asarray(codes)
+    if codes.ndim != 2 or codes.shape[1] != STAGES or not np.isin(codes, (-1, 0, 1)).all():
+        raise InputError("codes must be rows of seven values in -1, 0, +1")
+    counts = np.asarray(flash_count)
+    shifts = np.asarray(shifts)
+    if counts.shape != (codes.shape[0],) or not np.isin(counts, (0, 1, 2, 3)).all():
+        raise InputError("one flash count of 0 to 3 a conversion")
+    if shifts.shape != (codes.shape[0],) or not np.isin(shifts, range(-4, 4)).all():
+        raise InputError("one flash shift of -4 to 3 a conversion")
+    derived = engine_weights(coefficients)
+    w, wf, ws, h, a3 = derived["w"], derived["wf"], derived["ws"], derived["h"], derived["a3"]
+    words = []
+    for row, count, shift in zip(codes.tolist(), counts.tolist(), shifts.tolist()):
+        f16 = 8 * count - 12 + shift
+        v3 = _wrap((wf * f16 + 8) >> 4, 20)
+        for j in range(3, STAGES + 1):
+            v3 = _wrap(v3 + w[j] * row[j - 1], 20)
+        y2 = _wrap(v3 + _cubic(a3[1], _cube(v3)), 20)
+        v2 = _wrap(_scale(h[1], y2) + ws[1] * row[1], 20)
+        y1 = _wrap(v2 + _cubic(a3[0], _cube(v2)), 20)
+        v1 = _wrap(_scale(h[0], y1) + ws[0] * row[0], 20)
+        words.append(max(-1024, min(1023, (v1 + 32) >> 6)))
+    return np.array(words, dtype=int)
