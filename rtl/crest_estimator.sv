@@ -51,7 +51,7 @@ module crest_estimator (
   logic               calibrated;
   logic signed [27:0] acc_a1, acc_a3, acc_g, acc_c1, acc_c2;
   logic signed [19:0] dcal_q [10];
-  logic signed [27:0] dsum_q;
+  logic signed [25:0] dsum_q;
 
   assign a3_1 = a3_q[1];
   assign a3_2 = a3_q[2];
@@ -220,10 +220,9 @@ module crest_estimator (
       // step 1: each level through the back end, 32 readings averaged
       if (tag_valid && step == 2'd1) begin
         if (tag_last) begin
-          dcal_q[index] <= (stage <= 3'd2) ? 20'((dsum_q + 28'(reading) + 28'sd64) >>> 7)
-                                           : 20'((dsum_q + 28'(reading) + 28'sd16) >>> 5);
+          dcal_q[index] <= 20'((dsum_q + 26'(reading) + 26'sd16) >>> 5);
           dsum_q <= '0;
-        end else dsum_q <= dsum_q + 28'(reading);
+        end else dsum_q <= dsum_q + 26'(reading);
       end
 
       // step 2: alpha1, alpha3 and c1; step 3: g and c2

@@ -50,14 +50,11 @@ module crest_sequencer (
     return (k <= 3'd4) ? 3'd5 : (k <= 3'd6) ? 3'd4 : 3'd3;
   endfunction
 
-  // Step 1 averages 2^n readings a level after one settling slot: 128 for
-  // stages 1 and 2, whose alpha3 rests on them, 32 for the others.
-  function automatic logic [7:0] step1_readings(input logic [2:0] k);
-    return (k <= 3'd2) ? 8'd128 : 8'd32;
-  endfunction
+  // Step 1 averages 32 readings a level after one settling slot
+  localparam logic [7:0] STEP1_READINGS = 8'd32;
 
   function automatic logic [11:0] step2_slots(input logic [2:0] k);
-    return (k <= 3'd2) ? 12'd2048 : (k <= 3'd4) ? 12'd1024 : 12'd256;
+    return (k <= 3'd2) ? 12'd2304 : (k <= 3'd4) ? 12'd1024 : 12'd256;
   endfunction
 
   function automatic logic [7:0] step3_blocks(input logic [2:0] k);
@@ -95,7 +92,7 @@ module crest_sequencer (
   logic [11:0] coarse_end;
   always_comb begin
     case (step)
-      2'd1: slot_count = (12'd1 + {4'd0, step1_readings(stage)}) * {8'd0, level_count(stage), 1'b0};
+      2'd1: slot_count = (12'd1 + {4'd0, STEP1_READINGS}) * {8'd0, level_count(stage), 1'b0};
       2'd2: slot_count = 12'd2 + step2_slots(stage);
       default: slot_count = 12'(BLOCK3) * (12'd1 + {4'd0, step3_blocks(stage)});
     endcase
@@ -121,7 +118,7 @@ module crest_sequencer (
       2'd2: valid = running && slot_q >= 12'd2;
       default: valid = running && position_q != 8'd0 && block_q != 5'd0;
     endcase
-    last = running && step == 2'd1 && position_q == step1_readings(stage);
+    last = running && step == 2'd1 && position_q == STEP1_READINGS;
     sample_code = (!running || step == 2'd2) ? IDLE_CODE : level_code;
     amplify_code = running ? level_code : IDLE_CODE;
   end
@@ -180,7 +177,7 @@ module crest_sequencer (
           // next slot's level
           case (step)
             2'd1:
-              if (position_q == step1_readings(stage)) begin
+              if (position_q == STEP1_READINGS) begin
                 position_q <= '0;
                 block_q <= block_q + 5'd1;
                 magnitude_q <= 3'((block_q + 5'd1) >> 1);

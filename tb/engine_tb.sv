@@ -133,6 +133,25 @@ module engine_tb;
         if ($abs(adc.residue[k]) > residue_max) residue_max = $abs(adc.residue[k]);
     end
 
+  // COEFFICIENT TRACE
+  // With +trace=FILE, every 32 periods of a calibration: the conversion count,
+  // the stage and step, then alpha1 and g of stages 1 to 7 and alpha3 of 1 and 2
+  string trace_path;
+  int    trace = 0, traced = 0;
+
+  initial if ($value$plusargs("trace=%s", trace_path)) trace = $fopen(trace_path, "w");
+
+  always @(posedge clk)
+    if (trace != 0 && cal_busy) begin
+      if (traced % 32 == 0) begin
+        $fwrite(trace, "%0d %0d %0d", traced, dut.sequencer.stage, dut.sequencer.step);
+        for (int k = 1; k <= 7; k++)
+          $fwrite(trace, " %0.6f %0.6f", dut.estimator.a1_q[k] / 65536.0, dut.estimator.g_q[k] / 65536.0);
+        $fwrite(trace, " %0.6f %0.6f\n", dut.estimator.a3_q[1] / 65536.0, dut.estimator.a3_q[2] / 65536.0);
+      end
+      traced = traced + 1;
+    end
+
   // RUN
   logic signed [19:0] value;
   int start_cycle, cycles = 0;
@@ -176,6 +195,7 @@ module engine_tb;
     while (recorded < points + LATENCY + 5) @(posedge clk);
     recording = 0;
     $fclose(record);
+    if (trace != 0) $fclose(trace);
     $display("residue_max = %0.5f", residue_max);
     $display("unknown_outputs = %0d", unknown);
     $finish;

@@ -119,7 +119,7 @@ def main():
         for case in CASES:
             parameters, truth = case_parameters(base, case)
             options = [f"+mode={case.mode}", f"+input={case.stimulus}", f"+dither={case.dither}",
-                       f"+fine={case.fine}", f"+limit={CONVERSION_LIMIT + 1000}"]
+                       f"+fine={case.fine}", f"+limit={CONVERSION_LIMIT + 1000}", "+trace=trace.txt"]
             jobs[case.name] = (truth, pool.submit(model_sim.run_case, binary, folder, case.name, parameters, options))
             if case.mode == "cal":
                 jobs[case.name + "_truth"] = (truth, pool.submit(
@@ -139,9 +139,12 @@ def main():
         conversions = int(log.get("conversions", 0))
         if log.get("calibration_unfinished") or not 0 < conversions <= CONVERSION_LIMIT:
             failures.append(f"{case.name}: calibration took {conversions} conversions")
-        mismatches = model_sim.word_mismatches(record, engine)
-        if mismatches:
-            failures.append(f"{case.name}: {mismatches} words differ from tools/pipeline.py")
+        try:
+            mismatches = model_sim.word_mismatches(record, engine)
+            if mismatches:
+                failures.append(f"{case.name}: {mismatches} words differ from tools/pipeline.py")
+        except pipeline.InputError as error:
+            failures.append(f"{case.name}: the engine's coefficients cannot correct a word ({error})")
         cal = spectrum.analyse(model_sim.words_of(record), model_sim.BIN, model_sim.POINTS, model_sim.FULL_SCALE)
         best_record = results[case.name + "_truth"][1][1]
         best = spectrum.analyse(model_sim.words_of(best_record), model_sim.BIN, model_sim.POINTS,
