@@ -7,13 +7,21 @@ SEED ?= 11
 SWING_CORNERS = tt:tt:typ:27:1.2 ss_hot:ss:wcs:105:1.08 ss_cold:ss:wcs:-40:1.08 ff_cold:ff:bcs:-40:1.32
 CROSSING_BENCHES = settle ota_loop cmfb_start boot_start cmp_offset ladder_check
 
-.PHONY: help ramp mismatch ron cm swing crossings sim layout test unit signoff pending clean
+.PHONY: help ramp sine mismatch ron cm swing crossings sim layout test unit signoff pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
 
 ramp: ## whole transistor converter through the 128-step ramp at CORNER
 	signoff sim $(CONFIG) adc_ramp --corner $(CORNER)
+
+# signoff sim exits 1 here, because the ramp's rows find no err_lsb_max in a
+# sine run, so the bench's own figures decide: it prints them only once every
+# chunk has converted and the record has been analysed.
+sine: ## whole transistor converter through a -1 dBFS coherent sine at bin 61 of 128 at CORNER (a recorded run)
+	mkdir -p build
+	ADC_RAMP_INPUT=sine signoff sim $(CONFIG) adc_ramp --corner $(CORNER) --out build/sine_$(CORNER) | tee build/sine_$(CORNER).log
+	grep -q '^sine_sndr_db = ' build/sine_$(CORNER)/spec/adc_ramp/$(CORNER)/command.log
 
 mismatch: ## the ramp at tt with one fixed mismatch draw (SEED), every stage fitted in the converter (a recorded run)
 	mkdir -p build

@@ -64,6 +64,9 @@ DRAW_PROBE = "@n.xadc.xs7.x1.xa.xmnr.nsg13_lv_nmos[delvto]"
 # "timestep too small" in the well's diode. Shorter steps run through.
 MISMATCH_MAX_STEP = "100p"
 
+# "sine" converts the coherent sine of tools/adc_sine.py in place of the ramp
+INPUT_VARIABLE = "ADC_RAMP_INPUT"
+
 
 class BenchError(RuntimeError):
     pass
@@ -565,6 +568,13 @@ def ramp(env, folder, state):
 
 
 def main():
+    stimulus = os.environ.get(INPUT_VARIABLE) or "ramp"
+    if stimulus == "sine":
+        import adc_sine
+        sys.exit(adc_sine.main())
+    if stimulus != "ramp":
+        raise BenchError(f"{INPUT_VARIABLE} must be ramp or sine, not '{stimulus}'")
+
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
