@@ -107,3 +107,36 @@ def test_sine_refuses_a_mismatch_seed(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv(adc_ramp.SEED_VARIABLE, "11")
     assert adc_sine.main() == 1
     assert adc_ramp.SEED_VARIABLE in capsys.readouterr().err
+
+
+# STAGE FIGURES
+
+def behavioural_record(lag_ps):
+    """Seven ideal 1.5-bit stages, with stage 1 holding the input lag_ps
+    later than v(INP) is read."""
+    n = np.arange(adc_sine.CONVERSIONS)
+    vin = np.array([adc_sine.sine_value(k) for k in n])
+    held = adc_sine.AMPLITUDE * np.sin(2 * np.pi * 61 * n / 128 + adc_sine.PHASE
+                                       - 2 * np.pi * adc_sine.FREQUENCY_HZ * lag_ps * 1e-12) / 0.4
+    codes, residues, value = [], [], held
+    for _ in range(adc_sine.STAGES):
+        code = (value > 0.25).astype(int) + (value > -0.25).astype(int) - 1
+        value = 2 * value - code
+        codes.append(code)
+        residues.append(value)
+    return {"vin": vin, "codes": np.column_stack(codes), "residues": residues}
+
+
+@pytest.mark.parametrize("lag_ps", [600.0, -250.0])
+def test_stage_figures_take_the_lag_of_stage_one(lag_ps):
+    ideal = [{"g": 2.0, "alpha1": 1.0, "alpha3": 0.0}] * adc_sine.STAGES
+    errors, lag = adc_sine.stage_errors(behavioural_record(lag_ps), ideal, 0.4)
+    assert lag == pytest.approx(lag_ps, abs=0.01)
+    assert max(errors) < 1e-6
+
+
+def test_stage_figures_name_the_stage_with_a_wrong_coefficient():
+    coefficients = [{"g": 2.0, "alpha1": 1.0, "alpha3": 0.0}] * adc_sine.STAGES
+    coefficients[1] = {"g": 2.0, "alpha1": 1.02, "alpha3": 0.0}
+    errors, _ = adc_sine.stage_errors(behavioural_record(600.0), coefficients, 0.4)
+    assert errors[1] > 1 and max(errors[:1] + errors[2:]) < 1e-6

@@ -155,3 +155,30 @@ def test_harmonics_fold_into_the_first_nyquist_zone():
     assert spectrum.harmonic_bins(61, 128) == HARMONICS_61
     assert spectrum.harmonic_bins(1949, 4096) == HARMONICS_1949
     assert spectrum.harmonic_bins(61, 128, count=3) == [6, 55]
+
+
+# SINE FIT
+
+def test_fit_sine_recovers_amplitude_phase_and_offset():
+    n = np.arange(128)
+    record = 3.0 + 500.0 * np.sin(2 * np.pi * 61 * n / 128 + 0.7) + white(128, 0.5, [61])
+    fit = spectrum.fit_sine(record, 61, 128)
+    assert fit["amplitude"] == pytest.approx(500.0, rel=1e-9)
+    assert fit["phase"] == pytest.approx(0.7, abs=1e-9)
+    assert fit["offset"] == pytest.approx(3.0, abs=1e-9)
+    assert np.std(record - fit["fitted"]) == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("delay", [0.02, -0.02])
+def test_fit_sine_phase_falls_with_a_delay(delay):
+    # a record taken later in time, in periods of the sample clock
+    n = np.arange(128)
+    early = spectrum.fit_sine(np.sin(2 * np.pi * 61 * n / 128), 61, 128)
+    late = spectrum.fit_sine(np.sin(2 * np.pi * 61 * (n - delay) / 128), 61, 128)
+    assert early["phase"] - late["phase"] == pytest.approx(2 * np.pi * 61 * delay / 128, abs=1e-9)
+
+
+@pytest.mark.parametrize("values, bin", [(GOOD[:-1], 61), (np.append(GOOD[:-1], np.nan), 61), (GOOD, 64), (GOOD, 0)])
+def test_fit_sine_refuses_a_short_garbled_or_misbinned_record(values, bin):
+    with pytest.raises(pipeline.InputError):
+        spectrum.fit_sine(values, bin, 128)

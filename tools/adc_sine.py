@@ -93,14 +93,25 @@ def convert(env, folder, state):
 
 
 def stage_errors(result, per_stage, vref):
-    """Each stage against its own coefficients, referred to the input, in LSB."""
+    """Each stage against its own coefficients, referred to the input, in LSB,
+    and the delay of stage 1's sampled input behind v(INP) in ps. Stage 1 is
+    held to the best sine through the input that its residue and coefficients
+    give, not to v(INP) at the sampling instant, because its sampling network
+    delays a 19 MHz input by enough to put tens of LSB between the two."""
+    first = per_stage[0]
+    residue, code = result["residues"][0], result["codes"][:, 0]
+    rebuilt = (residue + first["alpha3"] * residue**3 + first["alpha1"] * code) / first["g"]
+    held = spectrum.fit_sine(rebuilt, BIN, CONVERSIONS)
+    taken = spectrum.fit_sine(result["vin"] / vref, BIN, CONVERSIONS)
+    lag = (taken["phase"] - held["phase"] + math.pi) % (2 * math.pi) - math.pi
+
     gain, errors = 1.0, []
-    inputs = [result["vin"] / vref] + result["residues"][:-1]
+    inputs = [held["fitted"]] + result["residues"][:-1]
     for k in range(STAGES):
         error = pipeline.stage_error_lsb(inputs[k], result["residues"][k], result["codes"][:, k], per_stage[k], gain)
         errors.append(float(np.max(np.abs(error))))
         gain *= per_stage[k]["g"]
-    return errors
+    return errors, lag / (2 * math.pi * FREQUENCY_HZ) * 1e12
 
 
 def save(folder, result, words, raw):
@@ -138,7 +149,7 @@ def run():
     corrected = spectrum.analyse(words, BIN, CONVERSIONS, FULL_SCALE_WORDS)
     uncorrected = spectrum.analyse(raw, BIN, CONVERSIONS, FULL_SCALE_WORDS)
     sampled = spectrum.analyse(result["vin"] / vref * FULL_SCALE_WORDS, BIN, CONVERSIONS, FULL_SCALE_WORDS)
-    errors = stage_errors(result, per_stage, vref)
+    errors, lag_ps = stage_errors(result, per_stage, vref)
 
     print(f"sine_frequency_mhz = {FREQUENCY_HZ / 1e6:.4f}")
     print(f"sine_input_dbfs = {sampled['dbfs']:.3f}")
@@ -152,6 +163,7 @@ def run():
     print(f"sine_sndr_raw_db = {uncorrected['sndr_db']:.2f}")
     print(f"sine_sfdr_raw_db = {uncorrected['sfdr_db']:.2f}")
     print(f"sine_spur_raw_bin = {uncorrected['spur_bin']}")
+    print(f"sine_stage1_lag_ps = {lag_ps:.0f}")
     for k, value in enumerate(errors, start=1):
         print(f"sine_stage{k}_error_lsb = {value:.3f}")
     for k, mode in enumerate(result["modes"], start=1):

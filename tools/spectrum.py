@@ -91,3 +91,17 @@ def analyse(values, signal, length, full_scale):
         "snr_db": ratio_db(carrier, noise),
         "thd_db": -ratio_db(carrier, distortion),
     }
+
+
+def fit_sine(values, signal, length):
+    """Least-squares sine at the given bin: values = offset + amplitude
+    sin(2 pi signal n / length + phase). Returns the three and the fitted
+    record."""
+    record = record_of(values, length)
+    if isinstance(signal, bool) or not isinstance(signal, (int, np.integer)) or not 0 < signal < length / 2:
+        raise pipeline.InputError(f"signal bin {signal!r} outside 1 to {(length - 1) // 2}")
+    angle = 2 * np.pi * int(signal) * np.arange(length) / length
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones(length)])
+    (sine, cosine, offset), *_ = np.linalg.lstsq(basis, record, rcond=None)
+    return {"amplitude": math.hypot(sine, cosine), "phase": math.atan2(cosine, sine), "offset": float(offset),
+            "fitted": basis @ np.array([sine, cosine, offset])}

@@ -146,6 +146,25 @@ The calibration takes out the draw's gain and capacitor errors: every stage agre
 coefficients within half an LSB. What is left above 3 LSB is the draw's converter offset, which the stage
 offsets c1 and c2 describe but the correction leaves in, as the architecture intends.
 
+## Sine through the transistor converter
+
+`make sine` runs `adc_ramp` with a -1 dBFS coherent sine at bin 61 of 128 (19.0625 MHz) in place of the
+ramp, in the ramp's two chunks, corrected with the coefficients fitted in the same run
+(`doc/notes/transistor-sine.md`). It is a recorded run and not a row: the specification judges SNDR and SFDR
+on the model with 4096 points. At tt on 2026-12-21:
+
+| figure | corrected | uncorrected |
+|---|---|---|
+| SNDR | 44.57 dB | 40.58 dB |
+| SFDR | 53.59 dB (bin 45) | 44.65 dB (bin 55, 3rd harmonic) |
+| signal level | -0.826 dBFS | |
+| CPU | 5,238 s (574 s fit, 4,664 s chunks), 49 minutes of wall time | |
+
+Two effects cost most of it. The residue common modes are still settling when each chunk records its first
+sample, so the first eight samples of each chunk err by up to 4 LSB. The flash's outer comparators never trip,
+because their input common mode (531 mV) lies too far below the reference taps, so 42 of the 128 samples are
+one flash bin off. Without both, the rms error against the best sine would give about 50.9 dB.
+
 ## Crossings of the ranges
 
 Each block's shortest bench was run once outside CI where the specification's ranges cross, with
@@ -205,6 +224,8 @@ every configuration, and the pending list):
 `make ron` the switches' on-resistance and stress, `make cm` the residue common mode of stages 1 to 4,
 `make crossings` each block's shortest bench at the crossings of the ranges, and `make mismatch` the ramp
 at tt with one fixed mismatch draw (`SEED`, 11 by default), every stage fitted in the converter itself.
+`make sine` runs the whole converter through a -1 dBFS coherent sine at tt (`CORNER` sets another) and
+writes its record to `sine_result.txt` in its run folder.
 `python3 tools/plots.py RUN_FOLDER` redraws the plots from an `adc_ramp` run folder.
 
 ## Tools
@@ -222,7 +243,7 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 | `spice/` | one block a file: `stage1`, `stage2`, `stage3`, `flash2`, `ladder`, `bias`, `clkgen` (the leaf cells), their parts `ota`, `mdac`, `bootsw`, `cmp`, `decode`, the top `crest_adc`, and `stage1_drawn`, the netlist that the drawn stage 1 is compared with |
 | `layout/` | `stage1.py`, the klayout.db script that draws stage 1 (`make layout` writes `build/stage1.gds`) |
 | `benches/` | ngspice decks, one per bench of the configuration (`adc_ramp` fills `adc_fit.sp` and `adc_ramp.sp`), and the recorded runs `switch_ron.sp` and `residue_cm.sp` |
-| `tools/` | the self-measurement fit, the correction, the output word, the stage consistency figure, the device counter, the ramp bench and the plots |
+| `tools/` | the self-measurement fit, the correction, the output word, the stage consistency figure, the spectrum, the device counter, the ramp bench and its sine, and the plots |
 | `tests/` | tests of `tools/` and the device budget (`tests/faults/` planted bugs) |
 | `signoff/` | `crest_pipe.toml` (the rows, on `blocks.toml`, the leaf cells and their benches), `stage1.toml` (the drawn stage 1), `crossings.toml` (corners of `make crossings`, no rows), the copy of the locked limits, the pending list |
 | `doc/` | design review, design notes |
