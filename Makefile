@@ -7,7 +7,7 @@ SEED ?= 11
 SWING_CORNERS = tt:tt:typ:27:1.2 ss_hot:ss:wcs:105:1.08 ss_cold:ss:wcs:-40:1.08 ff_cold:ff:bcs:-40:1.32
 CROSSING_BENCHES = settle ota_loop cmfb_start boot_start cmp_offset ladder_check
 
-.PHONY: help ramp sine mismatch ron cm swing crossings sim layout test unit signoff pending clean
+.PHONY: help ramp sine model engine flow power picture mismatch ron cm swing crossings sim layout test unit signoff pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -22,6 +22,15 @@ sine: ## whole transistor converter through a -1 dBFS coherent sine at bin 61 of
 	mkdir -p build
 	ADC_RAMP_INPUT=sine signoff sim $(CONFIG) adc_ramp --corner $(CORNER) --out build/sine_$(CORNER) | tee build/sine_$(CORNER).log
 	grep -q '^sine_sndr_db = ' build/sine_$(CORNER)/spec/adc_ramp/$(CORNER)/command.log
+
+model: ## the real-number model with the engine at CORNER, from block simulations of the stage cells
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+engine: ## the start-up engine's testbench around the model, its reset test and its flow
+	signoff sim $(CONFIG) engine engine_reset engine_flow
+
+flow: ## the engine through the stock OpenROAD flow into build/flow
+	bash flow/run.sh
 
 mismatch: ## the ramp at tt with one fixed mismatch draw (SEED), every stage fitted in the converter (a recorded run)
 	mkdir -p build
@@ -77,3 +86,12 @@ pending: ## rows, cells and faults not met or not built yet
 
 clean: ## remove simulation output
 	rm -rf build
+
+picture: layout ## the drawn stage-1 slice as doc/plots/stage1_layout.png
+	$(PYTHON_EXE) layout/picture.py
+
+power: ## power of each block of the whole converter at tt (a recorded run)
+	mkdir -p build/power && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/power/
+	sed -e 's|\.\./spice/|$(CURDIR)/spice/|' benches/power_blocks.sp > build/power/power_blocks.sp
+	cd build/power && PDK=ihp-sg13g2 ngspice -b power_blocks.sp > power_blocks.log 2>&1; status=$$?; \
+	    grep -a -E '_mw =|rror' power_blocks.log | tee power.txt; test $$status -eq 0 -a $$(grep -c '_mw =' power.txt) -eq 13

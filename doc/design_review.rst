@@ -25,8 +25,12 @@ First review
        0.67 against 1.07.
      - The flash thresholds step through eight positions Vref/16 apart during calibration and the
        engine adds the known shift back.
-     - The ladder carries the shift array (``spice/ladder.spice``), set by CAL_SHIFT. The engine bench
-       that prints every stage's error with the shift on and off is not built yet.
+     - The ladder carries the shift array (``spice/ladder.spice``), set by CAL_SHIFT, and the engine adds
+       each shift back (``rtl/crest_correct.sv``). The engine bench (``tools/engine_bench.py``) prints
+       every stage's alpha1, g and alpha3 error with the shift on (twenty seeds) and off (case
+       ``no_shift``), with the model's noise on and off (``no_noise``), and the model's SNDR with the
+       engine's own coefficients in every case. The shift alone leaves stages 3 to 7 short of 0.1%
+       (``doc/notes/engine-accuracy.md``).
    * - R2
      - high
      - At ss, 1.08 V, -40 C no transmission gate conducts at 0.6 V, so stage 2 cannot sample a residue
@@ -45,16 +49,19 @@ First review
      - ``ladder_check`` (own row ``threshold_taps``, 1 mV) reads the taps at every decision while the
        codes change and after calibration ends; the row is met at every corner (0.030 mV or less,
        ``signoff sim ... ladder_check`` at the four corners, 2026-12-21). ``adc_ramp`` returns the ladder to its idle code in its first conversion,
-       converts from its third, and prints the taps' move at its decisions (``tap_step_mv``). The forced
-       decision of step 1 is not built yet.
+       converts from its third, and prints the taps' move at its decisions (``tap_step_mv``). In step 1
+       the engine asserts CAL_FORCE with a valid decision on CAL_FD (0 for levels up to 4/16, the level's
+       sign above), which the model obeys; the macro's decode takes no force input yet
+       (``signoff/pending``, ``forced_decision``).
    * - R4
      - high
      - Step 3 reused step 2's offset, whose sign is opposite there, so g absorbed twice the residue
        offset; positive levels alone make alpha1, alpha3 and the offset collinear.
      - Steps 2 and 3 each fit their own offset (c1, c2), and levels are applied in both signs.
      - ``tools/pipeline.py`` fits c1 and c2 separately from ten levels of both signs;
-       ``tests/test_pipeline.py`` plants a residue offset and checks g exactly. The engine bench with
-       planted offsets is not built yet.
+       ``tests/test_pipeline.py`` plants a residue offset and checks g exactly. The engine estimates
+       c1 and c2 in their own accumulators; the engine bench's case ``offsets`` plants 5 mV of residue
+       offset and 3 mV at the input of stages 1 and 2 and is judged with the seeds.
    * - R5
      - medium
      - With Cs = 9/8 Cf the residue is lopsided about each threshold, so redundancy and the largest
@@ -63,7 +70,9 @@ First review
        Cs is Cf plus a D = 0 part Cz, so alpha1 stays at g/2 (F1 below).
      - ``cmp_offset`` (30 seeds) and ``ota_loop`` at every corner; ``adc_ramp`` prints g and alpha1 of
        every stage cell and the largest residue of the fit (``fit_residue_max_vref``) at every corner.
-       The model case with thresholds moved 80 mV is not built yet.
+       The engine bench's cases ``thresholds_early`` and ``thresholds_late`` move both stage-1
+       thresholds of the model 80 mV and convert a ramp with the true coefficients: no error above the
+       nominal case's and every residue inside plus or minus Vref.
    * - R6
      - high
      - The OTA's Cgd acts as part of Cf, so g built from the capacitor ratio alone is 0.8 to 2% high,
@@ -71,8 +80,9 @@ First review
      - Cs/Cf re-centred with Cgd counted; DC gain inside one 6 dB window; stage parameters from a
        transfer of each stage cell.
      - ``ota_loop`` prints DC gain at every corner (24.7 to 27.7 dB, outside the window, listed);
-       ``adc_ramp`` prints g of each stage cell from its own self-measurement at every corner.
-       ``g_agree`` waits for the model.
+       ``adc_ramp`` prints g of each stage cell from its own self-measurement at every corner. The
+       model bench fits each stage's quasi-static transfer on the same netlist and compares stage 1's g
+       with a full-speed self-measurement (row ``g_agree``) at every corner.
    * - R7
      - medium
      - The real stage-1 load at ss is about 1.0 pF at beta 0.42, leaving no settling margin at 1.7 mS.
@@ -90,7 +100,10 @@ First review
      - medium
      - 1024 conversions a phase with positive levels leave about 0.14% on alpha1 and up to 8% on alpha3.
      - About 2,500 conversions for step 2 of stages 1 and 2, both signs, two gears, 8 guard bits.
-     - Not built yet (the engine).
+     - The engine: 2,304 conversions in step 2 of stages 1 and 2, levels of both signs, a coarse and a
+       fine gear, Q16 coefficients with Q24 accumulators. The engine bench runs twenty seeds and prints
+       the worst alpha1, g and alpha3 errors and the conversion count (14,854), and the case
+       ``coarse_only`` without the fine gear.
 
 Second review
 -------------
@@ -110,8 +123,8 @@ Second review
        values, an error of about alpha1 Vref/g.
      - D1 to D7 leave the stage from the same nodes that drive the sub-DAC (the comparator's SR latch
        through the decode), so both always carry the same decision.
-     - ``spice/decode.spice``. A bench with a comparator resolving after P2 rises is not built yet;
-       the forced decisions of step 1 are not built yet.
+     - ``spice/decode.spice``. A bench with a comparator resolving after P2 rises is not built yet
+       (``signoff/pending``, ``late_decision_bench``).
    * - 2
      - high
      - The engine changes CAL_LEVEL once a cycle, so every second stage sees one level while sampling
@@ -121,20 +134,28 @@ Second review
        device budget). In step 2 the level changes once more, at the start of the amplify phase,
        because the stage then samples the idle code as its zero input.
      - ``adc_ramp`` fits each stage cell, stage 2 (even) included, with its level changed this way
-       from a ladder of its own. The engine's timing against it waits for the engine.
+       from a ladder of its own. The engine drives every CAL line from a pair of flip-flops, one on each
+       clock edge, so a line changes at the start of the phase that takes it; the model reads each line
+       1 ns after the edge, at the instant where the stage uses it, and the ladder's level settles there
+       with the hold measured on the transistors. Every stage, the even ones included, calibrates in the
+       engine bench.
    * - 3
      - medium
      - Rounding the corrected value to a 9-bit word adds 0.45 mV rms and takes SNDR to 51 dB.
      - DOUT is a saturating 11-bit word with two bits below the 9-bit LSB.
-     - ``tools/pipeline.py`` (``dout``) and its tests; ``adc_ramp`` judges the ramp on that word. The
-       SNDR and SFDR rows on DOUT wait for the model.
+     - ``tools/pipeline.py`` (``dout``, ``engine_words``) and their tests; ``adc_ramp`` judges the
+       ramp on that word and corrects it once more through the engine's RTL (``rtl_word_mismatches``),
+       and ``tests/test_engine_words.py`` holds the RTL to ``tools/`` word for word. The model's SNDR
+       and SFDR rows are judged on the engine's DOUT.
    * - 4
      - high
      - The shifted flash clips the largest levels of stages 5 to 7, so their ratio reads 1.00 whatever
        alpha1 is.
      - Stages 5 to 7 use only levels whose direct and residue readings stay inside the shifted flash
        range.
-     - Not built yet (the engine); the rule is on the pending list with the engine.
+     - ``rtl/crest_sequencer.sv`` calibrates stages 5 and 6 with the levels 1, 4, 8 and 12 and stage 7
+       with 1, 4 and 8; every stage reads through the model's flash with its shifts in the engine
+       bench.
 
 Review of the first landing
 ---------------------------

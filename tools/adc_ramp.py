@@ -413,6 +413,15 @@ def converter_fits(env, folder):
 
 # WHOLE CONVERTER
 
+def write_codes(path, codes, flash, coefficients, origin):
+    """Decisions and flash bits of each conversion with the coefficients that
+    correct them, the form that tests/cases/ramp_codes.txt keeps."""
+    lines = [f"decisions D1 to D7 and flash bits F0 F1 F2 of each conversion, {origin}"]
+    lines += [f"stage{k} {c['g']:.6f} {c['alpha1']:.6f} {c['alpha3']:.6f}"
+              for k, c in enumerate(coefficients, start=1)]
+    np.savetxt(path, np.column_stack([codes, flash]), fmt="%d", header="\n".join(lines))
+
+
 def ramp_value(index):
     return RAMP_SPAN * 0.4 * (2 * index / (CONVERSIONS - 1) - 1)
 
@@ -630,6 +639,8 @@ def main():
     header = ("vin d1 d2 d3 d4 d5 d6 d7 f0 f1 f2 word error_lsb "
               + " ".join(f"r{k}" for k in range(1, 8)) + " " + " ".join(f"cm{k}" for k in range(1, 8)))
     np.savetxt(folder / "ramp_result.txt", columns, fmt="%.6g", header=header)
+    write_codes(folder / "ramp_codes.txt", result["codes"], result["flash"], per_stage,
+                f"written by adc_ramp at {os.environ.get('SIGNOFF_CORNER', 'its corner')}")
 
     print(f"err_lsb_max = {np.max(np.abs(error)):.3f}")
     print(f"err_lsb_worst = {pipeline.worst(error):.3f}")

@@ -12,6 +12,12 @@ import adc_ramp
 import pipeline
 import spectrum
 
+# Warm-up conversions before each chunk's first sample. The ramp's four leave
+# the residue common modes of stages 1 to 3 up to 95 mV off while a chunk
+# records its first samples, which a sine at full swing turns into errors of
+# up to 4 LSB; they settle in about ten conversions.
+WARMUPS = (12, 12)
+
 CONVERSIONS = adc_ramp.CONVERSIONS
 STAGES = adc_ramp.STAGES
 BIN = 61                  # of 128, 19.0625 MHz at 40 MS/s
@@ -72,7 +78,7 @@ def sine_deck(env, first, count, warmup, state):
 def convert(env, folder, state):
     """Both chunks at once, joined into one record in sample order."""
     decks, layout, first = {}, {}, 0
-    for index, (count, warmup) in enumerate(zip(adc_ramp.CHUNKS, adc_ramp.WARMUPS)):
+    for index, (count, warmup) in enumerate(zip(adc_ramp.CHUNKS, WARMUPS)):
         name = f"sine_{index}"
         decks[name], outputs, saves = sine_deck(env, first, count, warmup, state)
         layout[name] = (count, warmup, outputs, saves)

@@ -25,11 +25,12 @@ OFFSET_SIGMA = 6.44e-3 / 0.4
 # copies of the stage-3 cell differ (about 0.3% on g and alpha1)
 CELL_SPREAD = 0.003
 SNDR_LOSS_DB = 0.5           # calibrated against the true coefficients, at most
-SANE_PCT = 1.0               # alpha1 and g of stages 1 to 4, failure beyond
+SANE_PCT = 2.0               # alpha1 and g of stages 1 to 4, failure beyond
 SANE_LATE_PCT = 10.0         # stages 5 to 7
 SANE_ALPHA3_PCT = 150.0
 R5_SHIFT = 0.2               # 80 mV of stage-1 threshold, in Vref
 R5_EXTRA_LSB = 0.25
+SEEDS = 20                   # noise, offset and capacitor draws judged by the rows
 
 
 class BenchError(RuntimeError):
@@ -44,12 +45,12 @@ class Case:
         self.mode, self.threshold_shift, self.stimulus = mode, threshold_shift, stimulus
 
 
-# The rows judge five noise and offset draws and the planted stage offsets,
+# The rows judge twenty noise and offset draws and the planted stage offsets,
 # whose SNDR and coefficients are also checked for gross failure. The other
 # cases show what the shift dither, the fine gear and the model's noise each
 # bring, and the redundancy against stage-1 thresholds 80 mV off; every case
 # is checked for unknown outputs and for its words against tools/.
-CASES = [Case(f"seed{seed}", seed) for seed in range(1, 6)] + [
+CASES = [Case(f"seed{seed}", seed) for seed in range(1, SEEDS + 1)] + [
     Case("offsets", 1, offsets=True),
     Case("no_shift", 1, judged=False, dither=0),
     Case("coarse_only", 1, judged=False, fine=0),

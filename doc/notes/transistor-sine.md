@@ -6,36 +6,31 @@ The words are corrected with the coefficients of the same run and analysed by `t
 
 ## Result at tt
 
-Run on 2026-12-21 (`make sine`, 5,238 CPU-seconds and 49 minutes of wall time on two cores):
+Run on 2026-12-21 (`make sine`, on the circuit of commit dc65ca6, twelve warm-up conversions a chunk, 5,963 CPU-seconds: 515 for the fit and 5,448 for the two chunks):
 
 | figure | value |
 |---|---|
 | sampled input, level and SNDR | -0.792 dBFS, 85.3 dB |
-| corrected words, level | -0.826 dBFS |
-| SNDR, corrected (uncorrected) | 44.57 dB (40.58 dB) |
-| SFDR, corrected (uncorrected) | 53.59 dB at bin 45 (44.65 dB at bin 55, the 3rd harmonic) |
-| SNR, THD, corrected | 45.15 dB, -53.57 dB |
-| stage 1's delay behind v(INP) | 618 ps |
-| each stage against its own coefficients, referred to the input | 4.37 LSB (stage 1), then 0.14 to 0.02 LSB |
-| residue common mode, stages 1 to 7 | 595, 592, 587, 578, 569, 557, 531 mV |
-| power | 2.98 mW |
-| CPU | 574 s for the fit, 4,664 s for the two chunks |
+| corrected words, level | -0.820 dBFS |
+| SNDR, corrected (uncorrected) | 47.27 dB (41.09 dB) |
+| SFDR, corrected (uncorrected) | 54.61 dB at bin 57 (44.50 dB at bin 55, the 3rd harmonic) |
+| SNR, THD, corrected | 47.81 dB, -56.62 dB |
+| stage 1's delay behind v(INP) | 617 ps |
+| each stage against its own coefficients, referred to the input | 1.36 LSB (stage 1), then 0.11 to 0.02 LSB |
+| residue common mode, stages 1 to 7 | 594, 589, 583, 573, 563, 551, 524 mV |
+| power | 2.97 mW |
 
-The stage-1 delay and figure were computed from the saved record after the run; the run itself printed 21.6 LSB for stage 1, because it still held stage 1 to v(INP). The delay is the sampling network's, with the 0.3% amplitude loss that a single pole at 260 MHz gives, and costs no SNDR. The specification's sndr and sfdr rows are judged on the model with 4096 points. This run is not a row.
-
-The corrected words err by 0.97 LSB rms against the best sine through them, where the quantisation alone gives about 0.3 LSB. The ramp lands within 1.58 LSB at the same corner, which bounds the worst word but not the rms error. Two effects make most of it.
+The first run, with the ramp's four warm-up conversions a chunk, gave 44.57 dB (40.58 dB uncorrected) and 53.59 dB SFDR; the start-up below cost it about 2.7 dB. The stage-1 delay is the sampling network's, with the 0.3% amplitude loss that a single pole at 260 MHz gives, and costs no SNDR. The specification's sndr and sfdr rows are judged on the model with 4096 points; this run is not a row. The model at tt gives its own figures beside it in the README.
 
 ## Start-up of each chunk
 
-The residue common modes have not settled when a chunk records its first sample. In both chunks alike they start 30 mV (stage 1), 67 mV (stage 2) and 95 mV (stage 3) above their final values and settle over about ten conversions. Against its own coefficients, stage 1 errs by 4.3 LSB on the first sample, and on the next ones by a gain error that falls from about 2% to 0.2% by the ninth sample. After the first eight samples of each chunk stage 1 agrees with its coefficients within 0.19 LSB rms.
-
-The ramp hides this, because its warm-up holds the input near mid-scale and its first samples have small residues. The sine swings full scale through the warm-up, so we expect a warm-up of about twelve conversions to be needed (0.4 us more of the converter, about 10% more CPU). We have not run it.
+With four warm-up conversions the residue common modes had not settled when a chunk recorded its first sample. In both chunks alike they started 30 mV (stage 1), 67 mV (stage 2) and 95 mV (stage 3) above their final values and settled over about ten conversions. Against its own coefficients, stage 1 erred by 4.3 LSB on the first sample, and on the next ones by a gain error that fell from about 2% to 0.2% by the ninth sample. The ramp hides this, because its first samples sit near mid-scale with small residues; the sine swings full scale through the warm-up. The sine's chunks now warm up for twelve conversions (`tools/adc_sine.py`), and stage 1 then agrees with its coefficients within 1.36 LSB at worst.
 
 ## Outer flash comparators
 
-The flash's outer comparators never trip: F0 is 1 and F2 is 0 in every sample, while r7 spans -0.988 to +0.988 Vref. 42 of the 128 samples are one flash bin off, which is up to 0.5 Vref at r7 and about 1.2 LSB at the input. The middle comparator switches at 0.
+The flash's outer comparators never trip, in both runs: F0 is 1 and F2 is 0 in every sample, while r7 spans -0.988 to +0.988 Vref. In the first run 42 of the 128 samples were one flash bin off, which is up to 0.5 Vref at r7 and about 1.2 LSB at the input. The middle comparator switches at 0.
 
-The comparators' effective thresholds, read from the residues and decisions after the start-up, grow along the pipeline as the residue common mode falls below the 600 mV of the reference taps:
+The comparators' effective thresholds, read from the first run's residues and decisions after the start-up, grow along the pipeline as the residue common mode falls below the 600 mV of the reference taps:
 
 | comparators | input common mode | thresholds, nominally 0.25 Vref |
 |---|---|---|
@@ -47,11 +42,11 @@ The comparators' effective thresholds, read from the residues and decisions afte
 | stage 7 | 557 mV | 0.51 to 0.55 Vref |
 | flash, outer (nominally 0.5 Vref) | 531 mV | beyond 0.99 Vref |
 
-Stage 7 trips at twice its nominal threshold, and the flash at the same ratio would need more than 1 Vref, so the residue common mode (`residue_common_mode` in `signoff/pending`) explains the lost bins. Stage 7 at 0.55 Vref is also past the 0.5 Vref that the redundancy covers. The ramp shares the common mode, so its flash most likely loses the same bins, but its 3 LSB bound cannot show that. We have not checked it there.
+Stage 7 trips at twice its nominal threshold, and the flash at the same ratio would need more than 1 Vref, so the residue common mode (`residue_common_mode` in `signoff/pending`) explains the lost bins. Stage 7 at 0.55 Vref is also past the 0.5 Vref that the redundancy covers. The ramp shares the common mode and loses the same bins: in its run at tt on commit dc65ca6, F0 is 1 and F2 is 0 in all 128 conversions, which its 3 LSB bound does not show.
 
-## Error budget
+## Error budget of the first run
 
-The rms error of the corrected words against the best sine through them, with the SNDR that each error would give. These come from the saved record, not from an FFT, because dropping samples breaks the coherent record.
+The rms error of the first run's corrected words against the best sine through them, with the SNDR that each error would give. These come from its saved record, not from an FFT, because dropping samples breaks the coherent record. The corrected words erred by 0.97 LSB rms, where the quantisation alone gives about 0.3 LSB.
 
 | record | rms error | SNDR equivalent |
 |---|---|---|
