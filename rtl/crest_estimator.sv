@@ -49,7 +49,9 @@ module crest_estimator (
   logic signed [19:0] a3_q [1:2];
   logic signed [19:0] c1_q, c2_q;
   logic               calibrated;
-  logic signed [27:0] acc_a1, acc_a3, acc_g, acc_c1, acc_c2;
+  // Step 2 moves alpha1 and c1, step 3 g and c2, so one gain and one offset
+  // accumulator serve both steps.
+  logic signed [27:0] acc_gain, acc_a3, acc_offset;
   logic signed [19:0] dcal_q [10];
   logic signed [25:0] dsum_q;
 
@@ -113,28 +115,29 @@ module crest_estimator (
     endcase
     index = {tag_magnitude, tag_negative};
     dcal = dcal_q[index];
-    a1_now = 20'(acc_a1 >>> 8);
-    g_now = 20'(acc_g >>> 8);
+    a1_now = 20'(acc_gain >>> 8);
+    g_now = 20'(acc_gain >>> 8);
     updating = tag_valid && step != 2'd1;
   end
 
   always_comb begin
-    if (step == 2'd2) error = saturate(40'(reading) + 40'(mul_q16) + 40'(acc_c1 >>> 8));
-    else error = saturate(40'(mul_q16) - 40'(reading) + 40'(acc_c2 >>> 8));
+    if (step == 2'd2) error = saturate(40'(reading) + 40'(mul_q16) + 40'(acc_offset >>> 8));
+    else error = saturate(40'(mul_q16) - 40'(reading) + 40'(acc_offset >>> 8));
   end
 
-  // Updates in Q24: (e L16 16) >> M is mu e L, and (e X3) >> (4 + M3) is mu3 e x3
-  logic signed [31:0] step_l, step_c;
-  logic signed [35:0] step_3;
-  int m, m3, mc;
+  // Updates in Q24: e L16 16 >> M is mu e L, e X3 >> (4 + M3) is mu3 e x3 and
+  // e 256 >> MC is muc e. Each gear's shift is a constant, so the products
+  // stay as narrow as their operands.
+  logic signed [25:0] product_l;
+  logic signed [31:0] product_3;
+  logic signed [27:0] step_l, step_3, step_c;
 
   always_comb begin
-    m = tag_coarse ? M_COARSE : M_FINE;
-    m3 = tag_coarse ? M3_COARSE : M3_FINE;
-    mc = tag_coarse ? MC_COARSE : MC_FINE;
-    step_l = ((32'(error) * 32'(level16(tag_magnitude, tag_negative))) <<< 4) >>> m;
-    step_3 = (36'(error) * 36'(cubic4096(tag_magnitude, tag_negative))) >>> (4 + m3);
-    step_c = (32'(error) <<< 8) >>> mc;
+    product_l = error * level16(tag_magnitude, tag_negative);
+    product_3 = error * cubic4096(tag_magnitude, tag_negative);
+    step_l = tag_coarse ? 28'(product_l) <<< (4 - M_COARSE) : 28'(product_l >>> (M_FINE - 4));
+    step_3 = tag_coarse ? 28'(product_3 >>> (4 + M3_COARSE)) : 28'(product_3 >>> (4 + M3_FINE));
+    step_c = tag_coarse ? 28'(error) <<< (8 - MC_COARSE) : 28'(error) <<< (8 - MC_FINE);
   end
 
   // ABSORB
@@ -177,7 +180,7 @@ module crest_estimator (
       a3_q[2] <= '0;
       c1_q <= '0;
       c2_q <= '0;
-      {acc_a1, acc_a3, acc_g, acc_c1, acc_c2} <= '0;
+      {acc_gain, acc_a3, acc_offset} <= '0;
       for (int i = 0; i < 10; i++) dcal_q[i] <= '0;
       dsum_q <= '0;
       h1 <= 18'sd32768;
@@ -209,11 +212,9 @@ module crest_estimator (
 
       // accumulators from the stage's coefficients
       if (step_start) begin
-        acc_a1 <= 28'(a1_q[stage]) <<< 8;
+        acc_gain <= 28'((step == 2'd3) ? g_q[stage] : a1_q[stage]) <<< 8;
         acc_a3 <= (stage <= 3'd2) ? 28'(a3_q[stage[1:0]]) <<< 8 : '0;
-        acc_g <= 28'(g_q[stage]) <<< 8;
-        acc_c1 <= '0;
-        acc_c2 <= '0;
+        acc_offset <= '0;
         dsum_q <= '0;
       end
 
@@ -227,20 +228,20 @@ module crest_estimator (
 
       // step 2: alpha1, alpha3 and c1; step 3: g and c2
       if (updating && step == 2'd2) begin
-        acc_a1 <= acc_a1 - 28'(step_l);
-        a1_q[stage] <= 20'((acc_a1 - 28'(step_l)) >>> 8);
-        acc_c1 <= acc_c1 - 28'(step_c);
-        c1_q <= 20'((acc_c1 - 28'(step_c)) >>> 8);
+        acc_gain <= acc_gain - step_l;
+        a1_q[stage] <= 20'((acc_gain - step_l) >>> 8);
+        acc_offset <= acc_offset - step_c;
+        c1_q <= 20'((acc_offset - step_c) >>> 8);
         if (stage <= 3'd2) begin
-          acc_a3 <= acc_a3 + 28'(step_3);
-          a3_q[stage[1:0]] <= 20'((acc_a3 + 28'(step_3)) >>> 8);
+          acc_a3 <= acc_a3 + step_3;
+          a3_q[stage[1:0]] <= 20'((acc_a3 + step_3) >>> 8);
         end
       end
       if (updating && step == 2'd3) begin
-        acc_g <= acc_g - 28'(step_l);
-        g_q[stage] <= 20'((acc_g - 28'(step_l)) >>> 8);
-        acc_c2 <= acc_c2 - 28'(step_c);
-        c2_q <= 20'((acc_c2 - 28'(step_c)) >>> 8);
+        acc_gain <= acc_gain - step_l;
+        g_q[stage] <= 20'((acc_gain - step_l) >>> 8);
+        acc_offset <= acc_offset - step_c;
+        c2_q <= 20'((acc_offset - step_c) >>> 8);
       end
 
       // absorb a stage, from the calibration or from a rebuild
@@ -318,16 +319,6 @@ module crest_estimator (
         6'h11: reg_rdata <= a3_q[2];
         6'h12: reg_rdata <= c1_q;
         6'h13: reg_rdata <= c2_q;
-        6'h14: reg_rdata <= 20'(h1);
-        6'h15: reg_rdata <= 20'(h2);
-        6'h16: reg_rdata <= ws1;
-        6'h17: reg_rdata <= ws2;
-        6'h18: reg_rdata <= w[3];
-        6'h19: reg_rdata <= w[4];
-        6'h1A: reg_rdata <= w[5];
-        6'h1B: reg_rdata <= w[6];
-        6'h1C: reg_rdata <= w[7];
-        6'h1D: reg_rdata <= wf;
         6'h20: reg_rdata <= {18'd0, calibrated, busy};
         6'h21: reg_rdata <= {5'd0, conversions};
         default: reg_rdata <= '0;
