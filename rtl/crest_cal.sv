@@ -98,7 +98,8 @@ module crest_cal (
   end
 
   // BLOCKS
-  logic               busy, clear, step_start, absorb, absorb_busy;
+  logic               busy, clear, step_start, step_end, absorb, absorb_busy, share;
+  logic signed [19:0] share_a, share_b, share_q16;
   logic [2:0]         stage;
   logic [1:0]         step;
   logic               tag_valid, tag_negative, tag_last, tag_coarse;
@@ -117,7 +118,7 @@ module crest_cal (
 
   crest_sequencer sequencer (
     .clk, .rst_n(reset_n), .start(cal_start), .cfg_dither, .cfg_fine, .absorb_busy,
-    .busy, .clear, .step_start, .absorb, .stage, .step,
+    .busy, .clear, .step_start, .step_end, .absorb, .stage, .step,
     .tag_valid, .tag_magnitude, .tag_negative, .tag_last, .tag_coarse, .tap,
     .shift_aligned, .conversions,
     .in_rise, .in_fall, .dac_rise, .dac_fall, .flash_rise, .flash_fall,
@@ -125,15 +126,15 @@ module crest_cal (
     .shift_rise, .shift_fall);
 
   crest_estimator estimator (
-    .clk, .rst_n(reset_n), .busy, .clear, .step_start, .absorb, .stage, .step,
+    .clk, .rst_n(reset_n), .busy, .clear, .step_start, .step_end, .absorb, .stage, .step,
     .tag_valid, .tag_magnitude, .tag_negative, .tag_last, .tag_coarse, .tap,
     .v3_q, .y2_q, .v2_q, .y1_q, .conversions,
     .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .absorb_busy,
-    .w, .wf, .a3_1, .a3_2, .h1, .h2, .ws1, .ws2);
+    .w, .wf, .a3_1, .a3_2, .h1, .h2, .ws1, .ws2, .share, .share_a, .share_b, .share_q16);
 
   crest_correct correct (
     .clk, .rst_n(reset_n), .d(aligned), .fcount, .shift(shift_aligned),
-    .w, .wf, .a3_1, .a3_2, .h1, .h2, .ws1, .ws2,
+    .w, .wf, .a3_1, .a3_2, .h1, .h2, .ws1, .ws2, .share, .share_a, .share_b, .share_q16,
     .v3_q, .y2_q, .v2_q, .y1_q, .dout_q(dout));
 
   // CALIBRATION LINES

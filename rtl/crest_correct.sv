@@ -13,6 +13,10 @@ module crest_correct (
   input  logic signed [17:0] h2,
   input  logic signed [19:0] ws1,       // h a1 of stages 1 and 2
   input  logic signed [19:0] ws2,
+  input  logic               share,     // the estimator takes stage 1's multiplier
+  input  logic signed [19:0] share_a,
+  input  logic signed [19:0] share_b,
+  output logic signed [19:0] share_q16, // share_a share_b, rounded to Q16 and saturated
   output logic signed [19:0] v3_q,      // back end at stage 3's input (or the calibration boundary)
   output logic signed [19:0] y2_q,      // stage 2's residue with its cubic term
   output logic signed [19:0] v2_q,      // corrected stage-2 input
@@ -36,26 +40,27 @@ module crest_correct (
     return product[35:16];
   endfunction
 
-  // Cubic term a3 x^3. The cube is taken in Q10 of x held to plus or minus
-  // 2 Vref, which no working residue reaches; its error is far under an LSB.
+  // Cubic term a3 x^3. The cube is taken in Q9 of x held to plus or minus
+  // 2 Vref, which no working residue reaches, and alpha3 is held to plus or
+  // minus 0.125; the error is far under an LSB.
   function automatic logic signed [19:0] cubic(input logic signed [19:0] a3, input logic signed [13:0] x3);
-    logic signed [15:0] a3_short;
-    logic signed [29:0] product;
-    a3_short = (a3 > 20'sd32767) ? 16'sd32767 : (a3 < -20'sd32768) ? -16'sd32768 : a3[15:0];
+    logic signed [13:0] a3_short;
+    logic signed [27:0] product;
+    a3_short = (a3 > 20'sd8191) ? 14'sd8191 : (a3 < -20'sd8192) ? -14'sd8192 : a3[13:0];
     product = a3_short * x3;
-    return 20'(product >>> 10);
+    return 20'(product >>> 9);
   endfunction
 
   function automatic logic signed [13:0] cube(input logic signed [19:0] x);
-    logic signed [11:0] xs;
-    logic signed [23:0] square;
+    logic signed [10:0] xs;
+    logic signed [21:0] square;
     logic signed [12:0] x2;
-    logic signed [24:0] product;
-    xs = (x > 20'sd131071) ? 12'sd2047 : (x < -20'sd131072) ? -12'sd2048 : 12'(x >>> 6);
+    logic signed [23:0] product;
+    xs = (x > 20'sd131071) ? 11'sd1023 : (x < -20'sd131072) ? -11'sd1024 : 11'(x >>> 7);
     square = xs * xs;
-    x2 = 13'(square >>> 10);
+    x2 = 13'(square >>> 9);
     product = x2 * xs;
-    return 14'(product >>> 10);
+    return 14'(product >>> 9);
   endfunction
 
   // STAGE A: WEIGHTED BACK END
@@ -71,6 +76,22 @@ module crest_correct (
     sum_a = 20'(flash_term >>> 4);
     for (int j = 3; j <= 7; j++)
       sum_a = sum_a + pick(w[j], d[j - 1]);
+  end
+
+  // STAGE 1'S MULTIPLIER
+  // The correction needs h1 y1 only in normal operation. While the engine
+  // calibrates or folds in a stage, the estimator takes the multiplier for its
+  // LMS error and its weights.
+  logic signed [19:0] mul_a_g, mul_b_g;
+  logic signed [39:0] product_g;
+
+  always_comb begin
+    mul_a_g = share ? share_a : 20'(h1);
+    mul_b_g = share ? share_b : y1_q;
+    product_g = mul_a_g * mul_b_g + 40'sd32768;
+    if (product_g > 40'sh7_FFFF_FFFF) share_q16 = 20'sd524287;
+    else if (product_g < -40'sh8_0000_0000) share_q16 = -20'sd524288;
+    else share_q16 = 20'(product_g >>> 16);
   end
 
   // SECTION OF STAGE 2
@@ -108,7 +129,7 @@ module crest_correct (
       y1_q <= v2_e + cubic(a3_1, x3_e);
       d1_f <= d1_e;
 
-      dout_q <= word(scale(h1, y1_q) + pick(ws1, d1_f));
+      dout_q <= word(product_g[35:16] + pick(ws1, d1_f));
     end
 
   // 11-bit output, LSB Vref/1024, rounded half up and saturated

@@ -5,6 +5,7 @@ module crest_estimator (
   input  logic               busy,          // the sequencer is calibrating
   input  logic               clear,
   input  logic               step_start,
+  input  logic               step_end,
   input  logic               absorb,
   input  logic [2:0]         stage,
   input  logic [1:0]         step,
@@ -31,7 +32,11 @@ module crest_estimator (
   output logic signed [17:0] h1,
   output logic signed [17:0] h2,
   output logic signed [19:0] ws1,
-  output logic signed [19:0] ws2
+  output logic signed [19:0] ws2,
+  output logic               share,         // takes stage 1's multiplier in the datapath
+  output logic signed [19:0] share_a,
+  output logic signed [19:0] share_b,
+  input  logic signed [19:0] share_q16
 );
   // Coefficients are signed Q16; the LMS accumulators keep 8 guard bits (Q24).
   localparam logic signed [19:0] ONE = 20'sd65536;
@@ -86,20 +91,20 @@ module crest_estimator (
     return negative ? -value : value;
   endfunction
 
-  function automatic logic signed [19:0] saturate(input logic signed [39:0] value);
-    if (value > 40'sd524287) return 20'sd524287;
-    if (value < -40'sd524288) return -20'sd524288;
+  function automatic logic signed [19:0] saturate(input logic signed [21:0] value);
+    if (value > 22'sd524287) return 20'sd524287;
+    if (value < -22'sd524288) return -20'sd524288;
     return value[19:0];
   endfunction
 
   // SHARED MULTIPLIER
-  // The LMS error's coefficient times D_cal, or the absorb's h times a weight
-  logic signed [19:0] mul_a, mul_b;
-  logic signed [39:0] mul_p;
+  // The LMS error's coefficient times D_cal, or the absorb's h times a
+  // weight, on the datapath's stage-1 multiplier, which DOUT does not need
+  // meanwhile
   logic signed [19:0] mul_q16;
 
-  assign mul_p = mul_a * mul_b + 40'sd32768;
-  assign mul_q16 = saturate(mul_p >>> 16);
+  assign share = busy || absorb_busy;
+  assign mul_q16 = share_q16;
 
   // LMS ERROR
   logic signed [19:0] reading, dcal, a1_now, g_now, error;
@@ -121,20 +126,24 @@ module crest_estimator (
   end
 
   always_comb begin
-    if (step == 2'd2) error = saturate(40'(reading) + 40'(mul_q16) + 40'(acc_offset >>> 8));
-    else error = saturate(40'(mul_q16) - 40'(reading) + 40'(acc_offset >>> 8));
+    if (step == 2'd2) error = saturate(22'(reading) + 22'(mul_q16) + 22'(acc_offset >>> 8));
+    else error = saturate(22'(mul_q16) - 22'(reading) + 22'(acc_offset >>> 8));
   end
 
   // Updates in Q24: e L16 16 >> M is mu e L, e X3 >> (4 + M3) is mu3 e x3 and
   // e 256 >> MC is muc e. Each gear's shift is a constant, so the products
   // stay as narrow as their operands.
-  logic signed [25:0] product_l;
-  logic signed [31:0] product_3;
+  // The regressor products take e held to plus or minus half a Vref, far
+  // beyond any error after the first conversions of a step.
+  logic signed [15:0] error_short;
+  logic signed [21:0] product_l;
+  logic signed [27:0] product_3;
   logic signed [27:0] step_l, step_3, step_c;
 
   always_comb begin
-    product_l = error * level16(tag_magnitude, tag_negative);
-    product_3 = error * cubic4096(tag_magnitude, tag_negative);
+    error_short = (error > 20'sd32767) ? 16'sd32767 : (error < -20'sd32768) ? -16'sd32768 : error[15:0];
+    product_l = error_short * level16(tag_magnitude, tag_negative);
+    product_3 = error_short * cubic4096(tag_magnitude, tag_negative);
     step_l = tag_coarse ? 28'(product_l) <<< (4 - M_COARSE) : 28'(product_l >>> (M_FINE - 4));
     step_3 = tag_coarse ? 28'(product_3 >>> (4 + M3_COARSE)) : 28'(product_3 >>> (4 + M3_FINE));
     step_c = tag_coarse ? 28'(error) <<< (8 - MC_COARSE) : 28'(error) <<< (8 - MC_FINE);
@@ -157,15 +166,30 @@ module crest_estimator (
   assign absorb_busy = (absorb_q != A_IDLE) || rebuild_q;
   assign doubled = remainder_q << 1;
 
+  // COEFFICIENT PORTS
+  // One read and one write port into alpha1 and g of the seven stages: the
+  // folded stage while absorbing, the calibrated stage while calibrating, the
+  // register port otherwise.
+  logic [2:0]         coefficient_index;
+  logic signed [19:0] a1_selected, g_selected;
+
+  always_comb begin
+    if (absorb_busy) coefficient_index = absorb_stage_q;
+    else if (busy) coefficient_index = stage;
+    else coefficient_index = reg_addr[2:0] + 3'd1;
+    a1_selected = a1_q[coefficient_index];
+    g_selected = g_q[coefficient_index];
+  end
+
   always_comb begin
     if (absorb_q == A_SCALE) begin
-      mul_a = h_q;
-      if (item_q == 4'd8) mul_b = wf;
-      else if (item_q[2:0] != absorb_stage_q) mul_b = w[item_q[2:0]];
-      else mul_b = a1_q[absorb_stage_q];
+      share_a = h_q;
+      if (item_q == 4'd8) share_b = wf;
+      else if (item_q[2:0] != absorb_stage_q) share_b = w[item_q[2:0]];
+      else share_b = a1_selected;
     end else begin
-      mul_a = (step == 2'd2) ? a1_now : 20'(g_now - a1_q[stage]);
-      mul_b = dcal;
+      share_a = (step == 2'd2) ? a1_now : 20'(g_now - a1_selected);
+      share_b = dcal;
     end
   end
 
@@ -212,7 +236,7 @@ module crest_estimator (
 
       // accumulators from the stage's coefficients
       if (step_start) begin
-        acc_gain <= 28'((step == 2'd3) ? g_q[stage] : a1_q[stage]) <<< 8;
+        acc_gain <= 28'((step == 2'd3) ? g_selected : a1_selected) <<< 8;
         acc_a3 <= (stage <= 3'd2) ? 28'(a3_q[stage[1:0]]) <<< 8 : '0;
         acc_offset <= '0;
         dsum_q <= '0;
@@ -227,11 +251,10 @@ module crest_estimator (
       end
 
       // step 2: alpha1, alpha3 and c1; step 3: g and c2
+      // alpha3 follows every update, because the datapath's cubic term uses it
       if (updating && step == 2'd2) begin
         acc_gain <= acc_gain - step_l;
-        a1_q[stage] <= 20'((acc_gain - step_l) >>> 8);
         acc_offset <= acc_offset - step_c;
-        c1_q <= 20'((acc_offset - step_c) >>> 8);
         if (stage <= 3'd2) begin
           acc_a3 <= acc_a3 + step_3;
           a3_q[stage[1:0]] <= 20'((acc_a3 + step_3) >>> 8);
@@ -239,9 +262,17 @@ module crest_estimator (
       end
       if (updating && step == 2'd3) begin
         acc_gain <= acc_gain - step_l;
-        g_q[stage] <= 20'((acc_gain - step_l) >>> 8);
         acc_offset <= acc_offset - step_c;
-        c2_q <= 20'((acc_offset - step_c) >>> 8);
+      end
+
+      // alpha1 and c1 at the end of step 2, g and c2 at the end of step 3
+      if (step_end && step == 2'd2) begin
+        a1_q[coefficient_index] <= 20'(acc_gain >>> 8);
+        c1_q <= 20'(acc_offset >>> 8);
+      end
+      if (step_end && step == 2'd3) begin
+        g_q[coefficient_index] <= 20'(acc_gain >>> 8);
+        c2_q <= 20'(acc_offset >>> 8);
       end
 
       // absorb a stage, from the calibration or from a rebuild
@@ -256,8 +287,8 @@ module crest_estimator (
           end else if (rebuild_q) rebuild_q <= 1'b0;
 
         A_DIVIDE: begin
-          if (doubled >= {2'b0, g_q[absorb_stage_q]}) begin
-            remainder_q <= doubled - {2'b0, g_q[absorb_stage_q]};
+          if (doubled >= {2'b0, g_selected}) begin
+            remainder_q <= doubled - {2'b0, g_selected};
             quotient_q[bit_q] <= 1'b1;
           end else remainder_q <= doubled;
           if (bit_q == 5'd0) begin
@@ -289,8 +320,8 @@ module crest_estimator (
       // REGISTER WRITES
       if (reg_we && !busy && !absorb_busy) begin
         case (reg_addr)
-          6'h00, 6'h01, 6'h02, 6'h03, 6'h04, 6'h05, 6'h06: a1_q[reg_addr[2:0] + 3'd1] <= reg_wdata;
-          6'h08, 6'h09, 6'h0A, 6'h0B, 6'h0C, 6'h0D, 6'h0E: g_q[reg_addr[2:0] + 3'd1] <= reg_wdata;
+          6'h00, 6'h01, 6'h02, 6'h03, 6'h04, 6'h05, 6'h06: a1_q[coefficient_index] <= reg_wdata;
+          6'h08, 6'h09, 6'h0A, 6'h0B, 6'h0C, 6'h0D, 6'h0E: g_q[coefficient_index] <= reg_wdata;
           6'h10: a3_q[1] <= reg_wdata;
           6'h11: a3_q[2] <= reg_wdata;
           6'h3F:
@@ -313,8 +344,8 @@ module crest_estimator (
     if (!rst_n) reg_rdata <= '0;
     else
       case (reg_addr)
-        6'h00, 6'h01, 6'h02, 6'h03, 6'h04, 6'h05, 6'h06: reg_rdata <= a1_q[reg_addr[2:0] + 3'd1];
-        6'h08, 6'h09, 6'h0A, 6'h0B, 6'h0C, 6'h0D, 6'h0E: reg_rdata <= g_q[reg_addr[2:0] + 3'd1];
+        6'h00, 6'h01, 6'h02, 6'h03, 6'h04, 6'h05, 6'h06: reg_rdata <= a1_selected;
+        6'h08, 6'h09, 6'h0A, 6'h0B, 6'h0C, 6'h0D, 6'h0E: reg_rdata <= g_selected;
         6'h10: reg_rdata <= a3_q[1];
         6'h11: reg_rdata <= a3_q[2];
         6'h12: reg_rdata <= c1_q;

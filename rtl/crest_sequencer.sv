@@ -9,6 +9,7 @@ module crest_sequencer (
   output logic        busy,
   output logic        clear,        // pulse: start the back end from the flash alone
   output logic        step_start,   // pulse: load the stage's accumulators
+  output logic        step_end,     // last slot of a step's drain: store what it found
   output logic        absorb,       // pulse: fold the calibrated stage into the back end
   output logic [2:0]  stage,        // stage under calibration, 1 to 7
   output logic [1:0]  step,         // 1: levels through the back end, 2: alpha1 (alpha3), 3: g
@@ -246,6 +247,7 @@ module crest_sequencer (
     end
 
   assign busy = (state_q != S_IDLE);
+  assign step_end = (state_q == S_DRAIN) && (drain_q == 5'(DRAIN_SLOTS - 1));
 
   // SHIFT DITHER
   // Eight positions Vref/16 apart, each once in any eight periods in a row

@@ -135,7 +135,8 @@ module engine_tb;
 
   // COEFFICIENT TRACE
   // With +trace=FILE, every 32 periods of a calibration: the conversion count,
-  // the stage and step, then alpha1 and g of stages 1 to 7 and alpha3 of 1 and 2
+  // the stage and step, the running alpha1 (step 2) or g (step 3) of that
+  // stage, then alpha1 and g of stages 1 to 7 as stored and alpha3 of 1 and 2
   string trace_path;
   int    trace = 0, traced = 0;
 
@@ -144,7 +145,8 @@ module engine_tb;
   always @(posedge clk)
     if (trace != 0 && cal_busy) begin
       if (traced % 32 == 0) begin
-        $fwrite(trace, "%0d %0d %0d", traced, dut.sequencer.stage, dut.sequencer.step);
+        $fwrite(trace, "%0d %0d %0d %0.6f", traced, dut.sequencer.stage, dut.sequencer.step,
+                dut.estimator.acc_gain / 16777216.0);
         for (int k = 1; k <= 7; k++)
           $fwrite(trace, " %0.6f %0.6f", dut.estimator.a1_q[k] / 65536.0, dut.estimator.g_q[k] / 65536.0);
         $fwrite(trace, " %0.6f %0.6f\n", dut.estimator.a3_q[1] / 65536.0, dut.estimator.a3_q[2] / 65536.0);

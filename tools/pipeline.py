@@ -306,14 +306,14 @@ def engine_weights(coefficients):
 
 
 def _cube(x):
-    xs = 2047 if x > 131071 else -2048 if x < -131072 else x >> 6
-    x2 = _wrap((xs * xs) >> 10, 13)
-    return _wrap((x2 * xs) >> 10, 14)
+    xs = 1023 if x > 131071 else -1024 if x < -131072 else x >> 7
+    x2 = _wrap((xs * xs) >> 9, 13)
+    return _wrap((x2 * xs) >> 9, 14)
 
 
 def _cubic(a3, x3):
-    a3 = max(-32768, min(32767, a3))
-    return _wrap((a3 * x3) >> 10, 20)
+    a3 = max(-8192, min(8191, a3))
+    return _wrap((a3 * x3) >> 9, 20)
 
 
 def _scale(h, value):
