@@ -144,6 +144,8 @@ module crest_cal (
     .fall_value({in_fall, dac_fall, flash_fall, force_fall, fd_fall, level_fall, shift_fall}),
     .lines({cal_in, cal_dac, cal_flash, cal_force, cal_fd, cal_level, cal_shift}));
 
-  assign cal_busy = busy || absorb_busy;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) cal_busy <= 1'b0;
+    else cal_busy <= busy || absorb_busy;
 
 endmodule

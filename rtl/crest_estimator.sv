@@ -119,7 +119,8 @@ module crest_estimator (
       default: reading = y1_q;
     endcase
     index = {tag_magnitude, tag_negative};
-    dcal = dcal_q[index];
+    // a drain slot may carry the magnitude after the last level
+    dcal = (index < 4'd10) ? dcal_q[index] : '0;
     a1_now = 20'(acc_gain >>> 8);
     g_now = 20'(acc_gain >>> 8);
     updating = tag_valid && step != 2'd1;
@@ -130,23 +131,43 @@ module crest_estimator (
     else error = saturate(22'(mul_q16) - 22'(reading) + 22'(acc_offset >>> 8));
   end
 
+  // The error is registered with its level, so that the multiplier and the
+  // updates fall in separate periods; each update lands one period late.
+  logic signed [19:0] error_q;
+  logic [2:0]         magnitude_q;
+  logic               negative_q, coarse_q, update_a_q, update_g_q;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      error_q <= '0;
+      magnitude_q <= '0;
+      {negative_q, coarse_q, update_a_q, update_g_q} <= '0;
+    end else begin
+      error_q <= error;
+      magnitude_q <= tag_magnitude;
+      negative_q <= tag_negative;
+      coarse_q <= tag_coarse;
+      update_a_q <= updating && step == 2'd2;
+      update_g_q <= updating && step == 2'd3;
+    end
+
   // Updates in Q24: e L16 16 >> M is mu e L, e X3 >> (4 + M3) is mu3 e x3 and
   // e 256 >> MC is muc e. Each gear's shift is a constant, so the products
-  // stay as narrow as their operands.
-  // The regressor products take e held to plus or minus half a Vref, far
-  // beyond any error after the first conversions of a step.
+  // stay as narrow as their operands. The regressor products take e held to
+  // plus or minus half a Vref, far beyond any error after the first
+  // conversions of a step.
   logic signed [15:0] error_short;
   logic signed [21:0] product_l;
   logic signed [27:0] product_3;
   logic signed [27:0] step_l, step_3, step_c;
 
   always_comb begin
-    error_short = (error > 20'sd32767) ? 16'sd32767 : (error < -20'sd32768) ? -16'sd32768 : error[15:0];
-    product_l = error_short * level16(tag_magnitude, tag_negative);
-    product_3 = error_short * cubic4096(tag_magnitude, tag_negative);
-    step_l = tag_coarse ? 28'(product_l) <<< (4 - M_COARSE) : 28'(product_l >>> (M_FINE - 4));
-    step_3 = tag_coarse ? 28'(product_3 >>> (4 + M3_COARSE)) : 28'(product_3 >>> (4 + M3_FINE));
-    step_c = tag_coarse ? 28'(error) <<< (8 - MC_COARSE) : 28'(error) <<< (8 - MC_FINE);
+    error_short = (error_q > 20'sd32767) ? 16'sd32767 : (error_q < -20'sd32768) ? -16'sd32768 : error_q[15:0];
+    product_l = error_short * level16(magnitude_q, negative_q);
+    product_3 = error_short * cubic4096(magnitude_q, negative_q);
+    step_l = coarse_q ? 28'(product_l) <<< (4 - M_COARSE) : 28'(product_l >>> (M_FINE - 4));
+    step_3 = coarse_q ? 28'(product_3 >>> (4 + M3_COARSE)) : 28'(product_3 >>> (4 + M3_FINE));
+    step_c = coarse_q ? 28'(error_q) <<< (8 - MC_COARSE) : 28'(error_q) <<< (8 - MC_FINE);
   end
 
   // ABSORB
@@ -177,8 +198,9 @@ module crest_estimator (
     if (absorb_busy) coefficient_index = absorb_stage_q;
     else if (busy) coefficient_index = stage;
     else coefficient_index = reg_addr[2:0] + 3'd1;
-    a1_selected = a1_q[coefficient_index];
-    g_selected = g_q[coefficient_index];
+    // index 0, after a rebuild's last stage or at an unused address, reads 0
+    a1_selected = (coefficient_index == 3'd0) ? '0 : a1_q[coefficient_index];
+    g_selected = (coefficient_index == 3'd0) ? '0 : g_q[coefficient_index];
   end
 
   always_comb begin
@@ -252,7 +274,7 @@ module crest_estimator (
 
       // step 2: alpha1, alpha3 and c1; step 3: g and c2
       // alpha3 follows every update, because the datapath's cubic term uses it
-      if (updating && step == 2'd2) begin
+      if (update_a_q) begin
         acc_gain <= acc_gain - step_l;
         acc_offset <= acc_offset - step_c;
         if (stage <= 3'd2) begin
@@ -260,7 +282,7 @@ module crest_estimator (
           a3_q[stage[1:0]] <= 20'((acc_a3 + step_3) >>> 8);
         end
       end
-      if (updating && step == 2'd3) begin
+      if (update_g_q) begin
         acc_gain <= acc_gain - step_l;
         acc_offset <= acc_offset - step_c;
       end
