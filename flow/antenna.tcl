@@ -1,0 +1,2 @@
+read_db $::env(ENGINE_ODB)
+check_antennas
