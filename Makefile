@@ -71,11 +71,11 @@ test: unit signoff pending ## everything that CI runs
 unit: ## tests of the measurement code
 	python3 -m pytest -q tests
 
-# The drawn stage 1 is judged beside the converter, at a lower priority so
-# that it takes only the cores that the converter's long ramp leaves idle; its
-# report follows the converter's.
+# The drawn stage 1 is judged beside the converter and its report follows the
+# converter's. It runs at the same priority: at a lower one, its settle runs
+# starved behind the converter's benches until they timed out.
 signoff: layout ## every bench at every corner against the specification, and the drawn stage 1
-	nice -n 10 signoff run signoff/stage1.toml > build/stage1_signoff.log 2>&1 & drawn=$$!; \
+	signoff run signoff/stage1.toml > build/stage1_signoff.log 2>&1 & drawn=$$!; \
 	signoff run $(CONFIG); converter=$$?; \
 	wait $$drawn; stage1=$$?; cat build/stage1_signoff.log; \
 	test $$converter -eq 0 -a $$stage1 -eq 0

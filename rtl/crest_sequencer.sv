@@ -2,7 +2,7 @@
 module crest_sequencer (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        start,        // held high: calibrate once after reset and on each request
+  input  logic        start,        // high while idle: start a calibration
   input  logic        cfg_dither,   // flash shift dither in calibration
   input  logic        cfg_fine,     // fine LMS gear after the coarse one
   input  logic        absorb_busy,

@@ -314,3 +314,134 @@ def test_stage_error_refuses_bad_input():
         pipeline.stage_error_lsb([0.1], [0.1], [0], {"g": 2.0, "alpha1": 1.0}, 1.0)
     with pytest.raises(pipeline.InputError):
         pipeline.stage_error_lsb([0.1], [0.1], [0], c, 0.0)
+
+
+# STATIC TRANSFER
+
+TRANSFER_INPUTS = np.array([0.04, -0.87, 0.58, -0.34, 0.85, -0.16, 0.37, -0.71, 0.22, -0.53])
+
+
+def static_stage(vin, gamma1, gamma3, epsilon):
+    decisions = (vin > 0.25).astype(int) - (vin < -0.25).astype(int)
+    return decisions, residue(vin, decisions, gamma1, gamma3, epsilon)
+
+
+def test_transfer_fit_recovers_equation_four_exactly():
+    g, alpha1, alpha3, c = 1.94, 0.968, 0.021, -0.004
+    decisions = np.array([1, -1, 0, 1, -1, 0, 1, -1, 0, 1])
+    res = np.array([-0.6, 0.4, 0.45, 0.8, -0.75, -0.2, 0.1, -0.05, 0.3, -0.35])
+    vin = (res + alpha3 * res**3 + alpha1 * decisions + c) / g
+    fit = pipeline.fit_transfer(vin, res, decisions)
+    for key, value in (("g", g), ("alpha1", alpha1), ("alpha3", alpha3), ("c", c)):
+        assert fit[key] == pytest.approx(value, abs=1e-9)
+    assert fit["max_error"] < 1e-12
+
+
+def test_transfer_fit_of_equation_one_stage():
+    gamma1, gamma3, epsilon = 0.96, -0.02, 0.12
+    decisions, res = static_stage(TRANSFER_INPUTS, gamma1, gamma3, epsilon)
+    fit = pipeline.fit_transfer(TRANSFER_INPUTS, res, decisions)
+    assert fit["g"] == pytest.approx(gamma1 * (2 + epsilon), rel=2e-3)
+    assert fit["alpha1"] == pytest.approx(gamma1 * (1 + epsilon), rel=2e-3)
+    assert fit["alpha3"] == pytest.approx(-gamma3 / gamma1**3, rel=0.1)
+    assert fit["alpha3"] > 0
+    assert abs(fit["c"]) < 1e-3
+
+
+def test_transfer_fit_catches_a_swapped_decision_sign():
+    decisions, res = static_stage(TRANSFER_INPUTS, 0.97, 0, 0.0)
+    fit = pipeline.fit_transfer(TRANSFER_INPUTS, res, -decisions)
+    assert fit["alpha1"] == pytest.approx(-0.97, abs=1e-9)
+
+
+def test_transfer_fit_without_cubic():
+    decisions, res = static_stage(TRANSFER_INPUTS, 0.95, 0, 0.05)
+    fit = pipeline.fit_transfer(TRANSFER_INPUTS, res, decisions, cubic=False)
+    assert fit["g"] == pytest.approx(0.95 * 2.05, abs=1e-12)
+    assert fit["alpha3"] == 0
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "length", "decision", "one_side"])
+def test_transfer_fit_refuses_bad_input(change):
+    decisions, res = static_stage(TRANSFER_INPUTS, 0.97, 0, 0.0)
+    vin = TRANSFER_INPUTS.copy()
+    if change == "short":
+        vin, res, decisions = vin[:5], res[:5], decisions[:5]
+    elif change == "nan":
+        res[3] = np.nan
+    elif change == "length":
+        res = res[:-1]
+    elif change == "decision":
+        decisions = decisions * 2
+    elif change == "one_side":
+        decisions = np.where(decisions < 0, 0, decisions)
+    with pytest.raises(pipeline.InputError):
+        pipeline.fit_transfer(vin, res, decisions)
+
+
+# LADDER LEVELS
+
+def test_level_hold_reads_the_held_fraction_past_the_idle_offset():
+    previous = np.array([15, -4, 8, -15, 4]) / 16
+    sampled = 0.0021 * previous - 0.0003
+    assert pipeline.level_hold(previous, sampled) == pytest.approx(0.0021, abs=1e-12)
+    assert pipeline.level_hold(previous, -sampled) == pytest.approx(-0.0021, abs=1e-12)
+
+
+@pytest.mark.parametrize("previous, sampled", [([0.9, -0.25], [0.001, -0.001]),
+                                               ([0.9, 0.25, 0.5], [0.001, 0.0, 0.0]),
+                                               ([0.9, -0.25, np.nan], [0.001, 0.0, 0.0]),
+                                               ([0.9, -0.25, 0.5], [0.001, 0.0])])
+def test_level_hold_refuses_short_one_signed_or_garbled_input(previous, sampled):
+    with pytest.raises(pipeline.InputError):
+        pipeline.level_hold(previous, sampled)
+
+
+def test_level_gain_is_the_mean_ratio():
+    nominal = np.array([15, -4, 8, -15, 4, -8]) / 16
+    assert pipeline.level_gain(0.9962 * nominal, nominal) == pytest.approx(0.9962, abs=1e-12)
+    # an idle offset cancels between the signs
+    assert pipeline.level_gain(0.9962 * nominal + 0.001, nominal) == pytest.approx(0.9962, abs=1e-12)
+
+
+@pytest.mark.parametrize("measured, nominal", [([0.5, -0.25, 0.001], [0.5, -0.25, 0.0]),
+                                               ([0.5, 0.25, 0.75], [0.5, 0.25, 0.75]),
+                                               ([0.5, np.nan], [0.5, -0.25]),
+                                               ([0.5, -0.25], [0.5, -0.25, 0.75])])
+def test_level_gain_refuses_zero_one_signed_or_garbled_levels(measured, nominal):
+    with pytest.raises(pipeline.InputError):
+        pipeline.level_gain(measured, nominal)
+
+
+# THRESHOLD SEARCH
+
+def test_bracketed_threshold_takes_the_midpoint():
+    assert pipeline.bracketed_threshold(0.1002, 0.1007, -0.02, 0.26, 1e-3) == pytest.approx(0.10045)
+    assert pipeline.bracketed_threshold(-0.1007, -0.1002, -0.26, 0.02, 1e-3) == pytest.approx(-0.10045)
+
+
+@pytest.mark.parametrize("low, high", [(-0.02, -0.0195), (0.2595, 0.26), (0.1007, 0.1002), (0.10, 0.102)])
+def test_bracketed_threshold_refuses_an_edge_an_inverted_or_a_wide_bracket(low, high):
+    with pytest.raises(pipeline.InputError):
+        pipeline.bracketed_threshold(low, high, -0.02, 0.26, 1e-3)
+
+
+# NOISE
+
+def test_ktc_noise_of_the_stage_one_capacitors():
+    # 2kT/C with C = 1.02 pF at 27 C, 0.09 mV in the noise budget
+    assert pipeline.ktc_noise_uv(1.02e-12, 27) == pytest.approx(90.14, abs=0.01)
+    assert pipeline.ktc_noise_uv(0.51e-12, 27) == pytest.approx(90.14 * np.sqrt(2), abs=0.01)
+    assert pipeline.ktc_noise_uv(1.02e-12, 105) == pytest.approx(90.14 * np.sqrt(378.15 / 300.15), abs=0.01)
+
+
+@pytest.mark.parametrize("capacitance, temperature", [(0, 27), (-1e-12, 27), (1e-12, -300), (np.nan, 27)])
+def test_ktc_noise_refuses_bad_input(capacitance, temperature):
+    with pytest.raises(pipeline.InputError):
+        pipeline.ktc_noise_uv(capacitance, temperature)
+
+
+def test_bracketed_threshold_refuses_an_end_printed_back_at_the_window():
+    # 1.55 * 0.4 is 0.6200000000000001, and ngspice prints 0.62
+    with pytest.raises(pipeline.InputError):
+        pipeline.bracketed_threshold(0.6195, 0.62, 0.06, 1.55 * 0.4, 1e-3)

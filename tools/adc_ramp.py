@@ -103,9 +103,10 @@ def fill(template, values):
     return text
 
 
-def run_ngspice(folder, decks, limit_s):
+def run_ngspice(folder, decks, limit_s, cpu_by_deck=None):
     """Runs each deck in its own single-threaded ngspice, all at once.
-    Returns the output of each and the CPU seconds of all of them."""
+    Returns the output of each and the CPU seconds of all of them. A dict
+    given as cpu_by_deck also receives the CPU seconds of each deck."""
     env = dict(os.environ, PDK="ihp-sg13g2")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     running = {}
@@ -118,6 +119,8 @@ def run_ngspice(folder, decks, limit_s):
         running[name] = (subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run, env=env,
                                           stdout=log, stderr=subprocess.STDOUT), log)
     deadline = time.monotonic() + limit_s
+    # Each wait reaps one child, so the children's usage grows by that run's alone.
+    reaped = before
     for name, (process, log) in running.items():
         try:
             process.wait(timeout=max(1, deadline - time.monotonic()))
@@ -127,6 +130,10 @@ def run_ngspice(folder, decks, limit_s):
             raise BenchError(f"{name}: ngspice ran past {limit_s} s") from None
         finally:
             log.close()
+        now = resource.getrusage(resource.RUSAGE_CHILDREN)
+        if cpu_by_deck is not None:
+            cpu_by_deck[name] = (now.ru_utime + now.ru_stime) - (reaped.ru_utime + reaped.ru_stime)
+        reaped = now
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     outputs = {}
@@ -213,12 +220,12 @@ def fit_plan():
     return codes, plan, rise(FIT_WARMUP) + 2 * PERIOD_NS * len(LEVELS) + HALF_NS
 
 
-def level_plan(even):
+def level_plan(even, levels=LEVELS):
     """Code changes and conversions of one fitted stage (see fit_plan). An
     even stage samples half a period after an odd one."""
     start = rise(FIT_WARMUP) + (HALF_NS if even else 0)
     codes, plan = [], []
-    for level in LEVELS:
+    for level in levels:
         codes += [(start, 0), (start + HALF_NS, level)]
         plan += [(start, level, "zero"), (start + PERIOD_NS, level, "both")]
         start += 2 * PERIOD_NS

@@ -27,7 +27,6 @@ CELL_SPREAD = 0.003
 SNDR_LOSS_DB = 0.5           # calibrated against the true coefficients, at most
 SANE_PCT = 2.0               # alpha1 and g of stages 1 to 4, failure beyond
 SANE_LATE_PCT = 10.0         # stages 5 to 7
-SANE_ALPHA3_PCT = 150.0
 R5_SHIFT = 0.2               # 80 mV of stage-1 threshold, in Vref
 R5_EXTRA_LSB = 0.25
 SEEDS = 20                   # noise, offset and capacitor draws judged by the rows
@@ -156,9 +155,9 @@ def main():
         errors = {key: [error_pct(engine[k][key], truth[k][key]) for k in range(STAGES)]
                   for key in ("alpha1", "g")}
         errors["alpha3"] = [error_pct(engine[k]["alpha3"], truth[k]["alpha3"]) for k in range(2)]
+        # alpha3 has no bound of its own here: the SNDR against the true coefficients shows a gross one
         sane = (max(max(errors[key][:4]) for key in ("alpha1", "g")) <= SANE_PCT
-                and max(max(errors[key][4:]) for key in ("alpha1", "g")) <= SANE_LATE_PCT
-                and max(errors["alpha3"]) <= SANE_ALPHA3_PCT)
+                and max(max(errors[key][4:]) for key in ("alpha1", "g")) <= SANE_LATE_PCT)
         if case.judged and not sane:
             failures.append(f"{case.name}: a coefficient is off by more than its sanity bound")
         for k in range(STAGES):

@@ -149,6 +149,10 @@ def print_blocks(blocks):
         print(f"{key} = {float(blocks[key]):.1f}")
     print(f"level_hold = {float(blocks['level_hold']):.6f}")
     print(f"g_selfmeasured = {float(blocks['g_selfmeasured']):.6f}")
+    simulated = blocks.get("simulated_ns", {})
+    for name, value in simulated.items():
+        print(f"block_simulated_ns_{name} = {float(value):.1f}")
+    print(f"block_simulated_ns = {sum(float(value) for value in simulated.values()):.1f}")
 
 
 def main():
@@ -170,8 +174,9 @@ def main():
         import model_blocks
         blocks = model_blocks.measure(adc_ramp.environment(), folder)
         (folder / "model_blocks.json").write_text(json.dumps(blocks, indent=1))
-    blocks_cpu = sum(float(value) for value in blocks.get("cpu_s", {}).values()) \
-        if isinstance(blocks.get("cpu_s"), dict) else float(blocks.get("cpu_s", 0.0))
+    # model_blocks keeps each group's CPU seconds and their total
+    cpu = blocks.get("cpu_s", 0.0)
+    blocks_cpu = float(cpu["total"]) if isinstance(cpu, dict) else float(cpu)
     print_blocks(blocks)
     print("noise: an estimate from .noise of the stage-1 amplifier and kT/C; ngspice has no periodic noise analysis")
 

@@ -165,8 +165,8 @@ def fit_transfer(stage_input, residue, decisions, cubic=True):
     Histogram-Based Test Methods", section II, with an offset c:
         g D_in = D_res + alpha3 D_res^3 + alpha1 D + c
     from the input that each conversion sampled, its residue and its decision,
-    all in units of Vref. Returns g, alpha1, alpha3, c and the largest misfit
-    in Vref at the input (rms_error and max_error)."""
+    all in units of Vref. Returns g, alpha1, alpha3, c and the misfit
+    referred to the input, rms and largest, in Vref (rms_error, max_error)."""
     stage_input = _array("stage inputs", stage_input)
     residue = _array("residues", residue, stage_input.size)
     decisions = _array("decisions", decisions, stage_input.size)
@@ -192,6 +192,66 @@ def fit_transfer(stage_input, residue, decisions, cubic=True):
     misfit = (residue + alpha3 * residue**3 + alpha1 * decisions + c) / g - stage_input
     return {"g": float(g), "alpha1": float(alpha1), "alpha3": float(alpha3), "c": float(c),
             "rms_error": float(np.sqrt(np.mean(misfit**2))), "max_error": float(np.max(np.abs(misfit)))}
+
+
+# LADDER LEVELS
+
+def level_hold(previous, sampled):
+    """Fraction of the previous level that the level lines still hold when a
+    stage samples the idle code: the least-squares slope of the sampled input
+    against the level before it, with an offset for the idle code's own."""
+    previous = _array("previous levels", previous)
+    sampled = _array("sampled idle inputs", sampled, previous.size)
+    if previous.size < 3 or not (previous.min() < 0 < previous.max()):
+        raise InputError("need at least three previous levels of both signs")
+    slope, _ = np.linalg.lstsq(np.column_stack([previous, np.ones_like(previous)]), sampled, rcond=None)[0]
+    return float(slope)
+
+
+def level_gain(measured, nominal):
+    """Mean of each measured level over its nominal value. Levels of both
+    signs are needed, so that the idle offset cancels in the mean."""
+    measured = _array("measured levels", measured)
+    nominal = _array("nominal levels", nominal, measured.size)
+    if np.any(nominal == 0):
+        raise InputError("a nominal level is zero")
+    if not (nominal.min() < 0 < nominal.max()):
+        raise InputError("need levels of both signs")
+    return float(np.mean(measured / nominal))
+
+
+# THRESHOLD SEARCH
+
+def bracketed_threshold(low, high, start_low, start_high, resolution):
+    """Midpoint of a search's last bracket. Both ends must have left the
+    starting window, or the threshold may lie outside it, and the bracket
+    must be no wider than the resolution. An end within a hundredth of the
+    resolution of the window's counts as not moved, since it comes back
+    printed with fewer digits."""
+    values = _array("bracket", [low, high, start_low, start_high, resolution])
+    low, high, start_low, start_high, resolution = values
+    if not start_low < start_high or resolution <= 0:
+        raise InputError("the starting window or the resolution is not valid")
+    margin = resolution / 100
+    if not (start_low + margin < low < high < start_high - margin):
+        raise InputError(f"bracket {low:.6g} to {high:.6g} does not lie inside the window "
+                         f"{start_low:.6g} to {start_high:.6g}: the threshold may be outside it")
+    if high - low > resolution:
+        raise InputError(f"bracket {low:.6g} to {high:.6g} is wider than {resolution:.6g}")
+    return float((low + high) / 2)
+
+
+# NOISE
+
+BOLTZMANN = 1.380649e-23
+
+
+def ktc_noise_uv(capacitance, temperature_c):
+    """Differential sampling noise 2kT/C of a pair of capacitors C, rms in uV."""
+    capacitance, temperature_c = _array("capacitance and temperature", [capacitance, temperature_c])
+    if capacitance <= 0 or temperature_c < -273.15:
+        raise InputError("capacitance must be positive and temperature above absolute zero")
+    return float(1e6 * math.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) / capacitance))
 
 
 # WAVEFORMS

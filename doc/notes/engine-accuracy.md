@@ -11,7 +11,7 @@ The specification asks the engine to land alpha1 and g within 0.1% of the block-
 
 ## Attempts
 
-Each run is `tools/engine_bench.py` (`signoff sim signoff/crest_pipe.toml engine --corner tt`) with the case file `tests/cases/model_tt.json`, worst over seeds 1 to 5 and the planted offsets, on 2026-12-21.
+Attempts 1 to 3 are `tools/engine_bench.py` (`signoff sim signoff/crest_pipe.toml engine --corner tt`) on 2026-12-21, worst over seeds 1 to 5 and the planted offsets, with the case file of the model bench's second block round (`tests/cases/model_tt.json` at that time) and the engine before its accumulators and multiplier were shared.
 
 | attempt | change | conversions | alpha1 | g | alpha3 |
 |---|---|---|---|---|---|
@@ -19,4 +19,18 @@ Each run is `tools/engine_bench.py` (`signoff sim signoff/crest_pipe.toml engine
 | 2 | 128 readings a level for stages 1 and 2, 2,048 conversions in their step 2 | 16,262 | 4.67% | 4.09% | 99.0% |
 | 3 | 16 shift positions Vref/32 apart in the engine and the model's flash (not in the macro, whose shift is Vref/16) | 14,854 | 3.85% | 4.04% | 60.4% |
 
-More conversions for stages 1 and 2 did not help, and neither did twice the shift positions. The rows `engine_alpha1`, `engine_g` and `engine_alpha3` stay on `signoff/pending` with these figures. What would move them is a finer back end for the calibration (more flash comparators or a finer shift in the ladder's ring) or noise at the back end's input as dither, both changes of the macro.
+More conversions for stages 1 and 2 did not help, and neither did twice the shift positions.
+
+The engine as it stands (attempt 1's schedule, one gain and one offset accumulator shared by steps 2 and 3, stage 1's multiplier shared with the estimator, the LMS error registered) was run again on 2026-12-22 with the case file written by the model bench at tt from its final block simulations, worst over the twenty seeds and the planted offsets (`signoff sim signoff/crest_pipe.toml engine --corner tt`, 279 CPU-seconds):
+
+| stage | alpha1 | g | alpha3 |
+|---|---|---|---|
+| 1 | 0.30% | 0.30% | 90.7% |
+| 2 | 0.66% | 0.64% | 177.3% |
+| 3 | 0.33% | 0.34% | |
+| 4 | 0.46% | 0.56% | |
+| 5 | 1.75% | 1.43% | |
+| 6 | 1.90% | 1.20% | |
+| 7 | 4.10% | 3.69% | |
+
+The block-fitted alpha3 of stages 1 and 2 is small at tt (0.0054 and 0.0061), so 177% is an absolute error of about 0.011, the size that the reading error above gives. Calibrated, the model's SNDR stays within 0.5 dB of the SNDR with the true coefficients in every judged case (52.15 against 52.53 dB with the planted offsets). The rows `engine_alpha1`, `engine_g` and `engine_alpha3` stay on `signoff/pending` with these figures. What would move them is a finer back end for the calibration (more flash comparators or a finer shift in the ladder's ring) or noise at the back end's input as dither, both changes of the macro.
