@@ -228,6 +228,54 @@ Review of the first landing
        in the whole converter, every corner); ``signoff/pending`` (``bootsw_stress``, ``clock_gap``,
        ``clock_latch``).
 
+Review of the second landing
+----------------------------
+
+Only the findings that concern the model and the engine are covered here; F7, F9's circuit repair and F10
+belong to the circuit work and stay on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F8
+     - high
+     - The stage cells' g at ss_hot and the uncorrected cubic of stages 3 to 7 leave the SNDR row no
+       margin, and no figure shows what the radix alone costs.
+     - The model takes alpha3 of the stage-3 cell into stages 3 to 7, though the correction is linear
+       there, and prints the quantisation-only SNDR of each corner's fitted g.
+     - The model bench at every corner prints ``sndr_quant_db`` (ideal thresholds, no noise, no cubic)
+       beside ``sndr_cal_db``, and the budget terms; the radix window stays listed (``radix_window``).
+   * - F9
+     - high
+     - A model whose comparators sit at VCM would be about 6 dB better than the transistors at tt.
+     - Every comparator's threshold, the flash's included, is searched in the whole converter with the
+       input at the residue common mode that the stage cells deliver at that corner, with the
+       comparators' own kickback and timing.
+     - The model bench (``tools/model_blocks.py``, ``benches/model_stage_thresholds.sp``,
+       ``benches/model_flash_thresholds.sp``) at every corner; the model at tt against ``make sine``
+       through the transistor converter at tt (README). The thresholds themselves are the circuit's
+       and stay open (``sndr``, ``residue_common_mode``).
+   * - F11a
+     - medium
+     - The model bench, its circuit fault, the engine, the flow and the extracted stage 1 add about
+       11,000 CPU-s to CI.
+     - One CPU ledger in the architecture and CI's aim at 90 minutes on 8 cores.
+     - The README's CPU table gives each bench's CPU time and CI's wall time; the model bench and the
+       flow print their own.
+   * - F11d
+     - medium
+     - Once stage 1 is simulated from its layout, a patch of the stage cell no longer reaches it.
+     - Circuit faults aim at stage 2 or the stage-3 cell.
+     - The model-moving circuit fault is not planted yet: the model rows that it would move are missed
+       today (``signoff/pending``, ``fault_model_circuit``). The logic fault
+       (``tests/faults/engine_g_sign.patch``, a sign slip in the g update) is caught by the engine bench.
+
 Deviations from the plan
 ------------------------
 

@@ -1,13 +1,13 @@
 # CREST-PIPE
 
-CREST-PIPE is a 9-bit, 40 MS/s pipelined ADC hard macro on IHP SG13G2 for a motor-control microcontroller.
-Seven 1.5-bit stages with thresholds at plus and minus Vref/4 feed a 2-bit flash, with no front-end
-sample-and-hold. The residue amplifiers are single-stage and low-gain, and their gain error, capacitor
-mismatch and cubic nonlinearity are corrected digitally by modified self-measurement: with the input at
-zero a resistor ladder drives each stage's sub-DAC path and then both of its paths, from the last stage
-to the first, and the fitted alpha1, alpha3 and g of every stage enter equation (4) of Moosazadeh and
-Yavari, "A Calibration Technique for Pipelined ADCs Using Self-Measurement and Histogram-Based Test
-Methods" (section II).
+CREST-PIPE is a 9-bit, 40 MS/s pipelined ADC hard macro on IHP SG13G2 for a motor-control microcontroller,
+with its start-up calibration engine. Seven 1.5-bit stages with thresholds at plus and minus Vref/4 feed a
+2-bit flash, with no front-end sample-and-hold. The residue amplifiers are single-stage and low-gain, and
+their gain error, capacitor mismatch and cubic nonlinearity are corrected digitally by modified
+self-measurement: with the input at zero a resistor ladder drives each stage's sub-DAC path and then both of
+its paths, from the last stage to the first, and the fitted alpha1, alpha3 and g of every stage enter
+equation (4) of Moosazadeh and Yavari, "A Calibration Technique for Pipelined ADCs Using Self-Measurement and
+Histogram-Based Test Methods" (section II). The datasheet is `doc/datasheet.md`.
 
 ```
 VINP/VINN -> [stage1] -> [stage2] -> [stage3] x5 -> [flash2] -> F[2:0]
@@ -16,34 +16,54 @@ VINP/VINN -> [stage1] -> [stage2] -> [stage3] x5 -> [flash2] -> F[2:0]
               2 comparators  |  every stage gives D[1:0]
 VREFP/VREFN -> [ladder] -> threshold taps, VCALP/VCALN, shifted flash references
 CLK -> [clkgen] -> P1 P1E P2 P2E LC1 LC2        IBIAS -> [bias] -> every OTA, VCMI
-CAL_IN, CAL_DAC, CAL_FLASH, CAL_LEVEL, CAL_SHIFT (from the engine) -> each stage's input and sub-DAC selects, the ladder's codes
+D1..D7, F -> [crest_cal: align, correct, start-up engine] -> DOUT[10:0]
+             CAL_IN, CAL_DAC, CAL_FLASH, CAL_LEVEL, CAL_SHIFT back to the macro
 ```
+
+The analog blocks are hand-written SPICE in `spice/`, one block a file. The engine is synthesisable
+SystemVerilog in `rtl/`, and `model/` holds a real-number SystemVerilog model of the macro with its ports and
+phase timing, which the engine's testbenches drive.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit a3d3d0b (2026-12-21), whose circuit is the present
-one, unless a local run is named; CI's wall time is recorded under CPU time below. Every figure is
-from transistor-level schematics with estimated wire loads. Stage 1 is drawn (below), but the converter's
-benches do not simulate its extracted netlist yet, and no row is judged on the model, which is not built. The verdict of `signoff run` is SIGNOFF OPEN: every row that
-fails is on `signoff/pending`.
+The transistor rows' figures are from the clean-clone CI run on commit a3d3d0b (2026-12-21), whose circuit
+is the present one; the model's, the engine's and the flow's are from local runs of 2026-12-22 on commit
+dadbd4e (`signoff sim signoff/crest_pipe.toml model --corner C` at each corner, `engine`, `engine_reset`, and
+`make flow`). Every transistor figure is from schematics with estimated wire loads, except the own rows of
+the drawn stage 1. The verdict of `signoff run` is SIGNOFF OPEN: every row that fails is on
+`signoff/pending`, with its figure and reason.
 
-| row | limit | figure | corners | source, run | state |
+| row | limit | figure | corners | source | state |
 |---|---|---|---|---|---|
-| ramp_typical | 3 LSB | 1.58 LSB (4.53 LSB uncorrected) | tt | schematic, `adc_ramp` | met |
-| ramp | 3 LSB | 1.58 (tt), 1.60 (ss_hot), 1.84 (ss_cold), 1.71 (ff_cold) LSB | every corner | schematic, `adc_ramp` | met |
-| power | 10 mW | 2.97 mW | tt | schematic, `adc_ramp` | met |
-| settle | 10 ns | 8.15 ns (ss_hot) | every corner | schematic, `settle` | met |
-| settle_50 (stretch) | 0.1 % | 0.067 % (ss_hot) | every corner | schematic, `settle_50` | met |
-| phase_margin | 60 deg | 100.5 deg (ff_cold) | every OTA at every corner | schematic, `ota_loop` | met |
-| cmfb_startup | 1000 ns | 412 ns (ss_hot) | every OTA from each rail, every corner | schematic, `cmfb_start` | met |
-| boot_startup | 500 ns | 37.3 ns | every corner | schematic, `boot_start` | met |
-| comparator_offset | 15 mV sigma | 6.44 mV | tt, 30 fixed seeds | schematic, `cmp_offset` | met |
-| threshold_taps (own) | 1 mV | 0.030 mV (worst corner) | every corner | schematic, `ladder_check` | met |
-| clock_edge (own) | 0.1 ns | 0.089 ns (ss_hot) | every corner | schematic, `clock_gap` | met |
-| clock_gap (own) | 0.4 to 0.9 ns | 0.334 ns (ff_cold) to 0.851 ns (ss_cold) | every corner | schematic, `clock_gap` | pending: under 0.4 ns at ff_cold |
-| clock_latch (own) | 0.05 ns | 0.062 ns (ss_hot) | every corner | schematic, `clock_gap` | pending: over at ss_hot and ss_cold |
-| sndr, sfdr, g_agree | 52 dB, 62 dB, 0.3 % | not built | | model | pending |
-| engine_* | | not built | | logic | pending |
+| sndr | 52 dB | 47.02 (tt), 44.10 (ss_hot), 44.68 (ss_cold), 48.38 (ff_cold) dB; uncalibrated 42.01, 37.06, 37.76, 43.27 dB | every corner | model | pending: missed |
+| sfdr | 62 dB | 62.93 (tt), 52.90 (ss_hot), 57.59 (ss_cold), 62.87 (ff_cold) dB | every corner | model | pending: missed at ss_hot and ss_cold |
+| sfdr_stretch | 70 dB | as sfdr | every corner | model | stretch, missed |
+| g_agree | 0.3 % | 0.110 (tt), 0.303 (ss_hot), 0.154 (ss_cold), 0.085 (ff_cold) % | every corner | model against the stage-1 schematic | pending: missed at ss_hot |
+| settle | 10 ns | 8.15 ns (ss_hot) | every corner | schematic | met |
+| settle_50 (stretch) | 0.1 % | 0.067 % (ss_hot) | every corner | schematic | met |
+| phase_margin | 60 deg | 100.5 deg (ff_cold) | every OTA at every corner | schematic | met |
+| cmfb_startup | 1000 ns | 412 ns (ss_hot) | every OTA from each rail, every corner | schematic | met |
+| boot_startup | 500 ns | 37.3 ns | every corner | schematic | met |
+| comparator_offset | 15 mV sigma | 6.44 mV | tt, 30 fixed seeds | schematic | met |
+| ramp_typical | 3 LSB | 1.58 LSB (4.53 LSB uncorrected) | tt | schematic | met |
+| ramp | 3 LSB | 1.58 (tt), 1.60 (ss_hot), 1.84 (ss_cold), 1.71 (ff_cold) LSB | every corner | schematic | met |
+| power | 10 mW | 2.97 mW | tt | schematic | met |
+| engine_bench | 0 errors | 0 | twenty seeds, planted offsets and six more cases | logic around the model | met |
+| engine_convergence | 16,384 conversions | 14,854 | | logic around the model | met |
+| engine_alpha1 | 0.1 % | 4.10 % (stage 7; 0.30 % at stage 1) | | logic around the model | pending: out of reach after three attempts |
+| engine_g | 0.1 % | 3.69 % (stage 7; 0.30 % at stage 1) | | logic around the model | pending: out of reach after three attempts |
+| engine_alpha3 | 5 % | 177 % (stage 2; 91 % at stage 1) | | logic around the model | pending: out of reach after three attempts |
+| engine_reset | 0 outputs | 0 unknown outputs | | logic, Icarus | met |
+| engine_setup | 0 ns | 0.929 ns (slow), 2.091 ns (fast) | slow and fast, 5 % derate | routed engine | met |
+| engine_hold | 0 ns | 0.222 ns (slow), 0.098 ns (fast) | slow and fast, 5 % derate | routed engine | met |
+| engine_routed | 0 violations | 0 (router, KLayout DRC, antennas) | | routed engine | met |
+| threshold_taps (own) | 1 mV | 0.030 mV (worst corner) | every corner | schematic | met |
+| clock_edge (own) | 0.1 ns | 0.089 ns (ss_hot) | every corner | schematic | met |
+| clock_gap (own) | 0.4 to 0.9 ns | 0.334 ns (ff_cold) to 0.851 ns (ss_cold) | every corner | schematic | pending: under 0.4 ns at ff_cold |
+| clock_latch (own) | 0.05 ns | 0.062 ns (ss_hot) | every corner | schematic | pending: over at ss_hot and ss_cold |
+| stage1_settle (own, `signoff/stage1.toml`) | 10 ns | 5.35 and 7.63 ns (tt), 13.48 and 7.98 (ss_hot), 12.70 and 6.73 (ss_cold), 3.18 and 6.85 (ff_cold), conversions 6 and 8 | every corner | extracted stage 1 | pending: missed at ss_hot and ss_cold |
+| stage1_area (own, `signoff/stage1.toml`) | 30,000 um2 | 36,030 um2 | | layout | pending |
+
 
 The ramp at the slow corners was 7.66 LSB (ss_hot) and 4.65 LSB (ss_cold) in the CI run on commit 131917e.
 Two bench effects made most of it: the first chunk started at the negative end of the ramp, where what the
@@ -52,7 +72,7 @@ level source still held 0.2% of the level before. Each chunk now starts at mid-s
 input that each conversion sampled (`doc/notes/ramp-miss.md`). Every stage then agrees with its own
 coefficients within 0.38 LSB referred to the input at every corner.
 
-Other figures of the same runs (tt unless named):
+Other figures of the transistor runs (tt unless named):
 
 | figure | value | run |
 |---|---|---|
@@ -76,12 +96,52 @@ Other figures of the same runs (tt unless named):
 
 The ramp error along the input is `doc/plots/ramp_error.png`, and stage 1 under self-measurement
 `doc/plots/self_measurement_stage1.png`, both drawn by `tools/plots.py` from an `adc_ramp` run at tt on
-commit 22a7f34, before the fit took the sampled input; they have not been redrawn from the runs above.
+commit dc65ca6 (2026-12-21), whose circuit and fit are those of the runs above.
 
 Every capacitor of a stage samples the input, and only Cs takes the sub-DAC, with Cs equal to Cf plus a
 part Cz that behaves as D = 0, so alpha1 stays at g/2 and g is 1.94 to 1.96 at tt instead of the first
 cut's 1.83 (`doc/notes/ota-gain.md`). The ramp's causes and their repairs are in
 `doc/notes/ramp-miss.md`; the residue common mode still falls along the pipeline (`doc/notes/residue-common-mode.md`).
+
+## Model and engine
+
+### Model against the transistor converter
+
+The model bench takes every stage's parameters, every comparator's threshold, the noise and stage 1's
+self-measured g from block simulations at its corner, then runs the engine's RTL against the model. At tt
+it gives 47.02 dB calibrated SNDR; the whole transistor converter, through a -1 dBFS coherent sine at
+19.06 MHz with coefficients fitted in the same run (`make sine`, 128 conversions, on the circuit of commit
+dc65ca6, 2026-12-21), gives 47.27 dB (41.09 dB uncorrected). They agree within 0.25 dB. The transistor
+sine's SFDR of 54.61 dB is not comparable with the model's 62.93 dB, because 128 points spread the spurs
+over 64 bins against 2048 (`doc/notes/transistor-sine.md`).
+
+| figure at tt | model (4096 points) | transistor converter (128 points) |
+|---|---|---|
+| SNDR calibrated | 47.02 dB | 47.27 dB |
+| SNDR uncalibrated | 42.01 dB | 41.09 dB |
+| SFDR calibrated | 62.93 dB | 54.61 dB |
+
+The model's budget at tt (quantisation 0.49 mV rms, noise 0.27, distortion 0.05, thresholds 0.94,
+calibration 0.12) puts the miss on the comparator thresholds, which grow along the pipeline as the residue
+common mode falls: stage 7 trips at 0.48 Vref and the flash's outer comparators beyond 1.0 Vref, where they
+never trip. With each corner's fitted g alone the model gives 53.4 to 54.2 dB (`sndr_quant_db`). At ss_hot
+the engine's alpha3 of stage 1 (0.029 there) costs a further 1.9 dB. The datasheet lists the model's figures
+at every corner.
+
+### Engine
+
+The engine calibrates in 14,854 conversions. In its testbench, twenty seeds and a case of planted offsets
+stay within 0.38 dB of the SNDR that the true coefficients give, while the coefficients of the later stages
+land up to 4.1% off their block values (`doc/notes/engine-accuracy.md`). `tests/test_engine_words.py` holds
+the RTL's correction to `tools/pipeline.py` word for word on the ramp's decisions, and `adc_ramp` corrects its
+ramp through the RTL once more and prints the words that differ (none).
+
+`flow/run.sh` takes the engine through the kit's stock OpenROAD flow on sg13g2_stdcell at 40 MHz and times
+the routed block at the slow and fast corners with a 5% derate: 20,740 cells, setup slack 0.929 ns (slow)
+and 2.091 ns (fast), hold slack 0.222 and 0.098 ns, no router, DRC or antenna violation (`make flow`,
+2026-12-22, 3,162 s of wall time and 5,715 CPU-s on two threads, against the ledger's 900 CPU-s; listed as
+`engine_flow_time`). The flow's `make lvs` does not work as installed and is not used.
+
 
 ## Drawn stage 1
 
@@ -149,21 +209,21 @@ offsets c1 and c2 describe but the correction leaves in, as the architecture int
 ## Sine through the transistor converter
 
 `make sine` runs `adc_ramp` with a -1 dBFS coherent sine at bin 61 of 128 (19.0625 MHz) in place of the
-ramp, in the ramp's two chunks, corrected with the coefficients fitted in the same run
-(`doc/notes/transistor-sine.md`). It is a recorded run and not a row: the specification judges SNDR and SFDR
-on the model with 4096 points. At tt on 2026-12-21:
+ramp, in the ramp's two chunks after twelve warm-up conversions each, corrected with the coefficients fitted
+in the same run (`doc/notes/transistor-sine.md`). It is a recorded run and not a row: the specification judges
+SNDR and SFDR on the model with 4096 points. At tt on 2026-12-21, on the circuit of commit dc65ca6:
 
 | figure | corrected | uncorrected |
 |---|---|---|
-| SNDR | 44.57 dB | 40.58 dB |
-| SFDR | 53.59 dB (bin 45) | 44.65 dB (bin 55, 3rd harmonic) |
-| signal level | -0.826 dBFS | |
-| CPU | 5,238 s (574 s fit, 4,664 s chunks), 49 minutes of wall time | |
+| SNDR | 47.27 dB | 41.09 dB |
+| SFDR | 54.61 dB (bin 57) | 44.50 dB (bin 55, 3rd harmonic) |
+| signal level | -0.820 dBFS | |
+| CPU | 5,963 s (515 s fit, 5,448 s chunks) | |
 
-Two effects cost most of it. The residue common modes are still settling when each chunk records its first
-sample, so the first eight samples of each chunk err by up to 4 LSB. The flash's outer comparators never trip,
-because their input common mode (531 mV) lies too far below the reference taps, so 42 of the 128 samples are
-one flash bin off. Without both, the rms error against the best sine would give about 50.9 dB.
+The flash's outer comparators never trip, because their input common mode lies too far below the reference
+taps, and stage 7 trips at about twice its design threshold; the model, with the thresholds searched where
+the converter's comparators sit, loses the same bins. `doc/plots/transistor_sine_spectrum.png` is its
+spectrum.
 
 ## Crossings of the ranges
 
@@ -188,25 +248,28 @@ offset. The whole converter was not run at these crossings.
 
 ## CPU time
 
-| bench | CPU per corner | note |
-|---|---|---|
-| adc_ramp | 532 s for the fit (0.57 us of three stage cells and their load) and 4,680 s for the ramp (two chunks, 3.56 us of the converter) at tt; 5,212, 5,024, 5,496 and 5,453 CPU-seconds in all at tt, ss_hot, ss_cold and ff_cold | CI run on commit a3d3d0b, 2026-12-21 |
-| clock_gap | about 2 CPU-minutes (the whole converter for three periods) | `signoff sim ... clock_gap` |
-| settle on the extracted stage 1 (`signoff/stage1.toml`) | about 100 s a corner, with DRC 19 s, LVS 5 s and extraction 5 s | `signoff run signoff/stage1.toml`, 414 s of wall time for its rows |
-| settle, settle_50 | about 3 CPU-minutes | one stage-1/stage-2 transient each |
-| cmp_offset | about 40 s a sample, 30 samples at tt | |
-| ladder_check | about 60 s | |
-| cmfb_start | about 40 s | |
-| ota_loop, boot_start | a few seconds | |
+| bench | CPU | simulated | source |
+|---|---|---|---|
+| adc_ramp | 5,212, 5,024, 5,496 and 5,453 s at tt, ss_hot, ss_cold and ff_cold (at tt 532 s for the fit and 4,680 s for the two chunks) | 0.57 us of three stage cells and 3.56 us of the converter a corner | CI run on commit a3d3d0b |
+| model | 884 to 937 s of block simulations a corner, and about 20 s for the engine and the model in Icarus | 2.26 us of decks a corner | local runs of 2026-12-22 |
+| engine | 279 s (twenty seeds and seven more cases, two at a time) | | local run of 2026-12-22 |
+| engine_reset | a few seconds | | local run of 2026-12-22 |
+| engine_flow | 5,715 s on two threads, 3,162 s of wall time | | `make flow`, 2026-12-22 |
+| the logic fault (the engine bench on a patched copy) | about 280 s | | |
+| the circuit fault on `settle`, four corners | about 1,200 s | | architecture's ledger |
+| clock_gap | about 2 minutes (the whole converter for three periods) | | |
+| settle, settle_50 | about 3 minutes each a corner | | |
+| cmp_offset | about 40 s a sample, 30 samples at tt | | |
+| ladder_check, cmfb_start, ota_loop, boot_start | a minute or less each a corner | | |
+| settle on the extracted stage 1 (`signoff/stage1.toml`) | about 100 s a corner, with DRC 19 s, LVS 5 s and extraction 5 s | | CI run on commit a3d3d0b |
 
-`.ci/run` on a clean clone of commit a3d3d0b (2026-12-21, empty HOME, a copy of `shared` beside it, nothing
-else running apart from a one-minute source check) passed in 4,028 s (67.1 minutes), over the 60-minute aim: 53 unit tests passed, the lock
-passed, `signoff/crest_pipe.toml` was SIGNOFF OPEN with 10 of 24 items passed (3,714 s of rows and 305 s for
-the planted fault) and `signoff/stage1.toml`, run beside it at a lower priority, SIGNOFF OPEN (1,708 s of
-rows), with every failure on `signoff/pending`. `adc_ramp` is now the first bench of `signoff/blocks.toml`,
-so its four runs start first, but their fits share the cores with every other bench: 20 minutes into the
-run the chunks at tt had just begun, and the eight chunks then filled the cores for about 40 minutes. The
-run on commit 131917e took 70.7 minutes and the one on de94545 68 minutes. `doc/notes/whole-converter-cpu.md` has the device and step choices behind these figures.
+`.ci/run` on a clean clone of commit a3d3d0b (2026-12-21, before the model, the engine and its flow) passed
+in 4,028 s (67.1 minutes). CI on the first engine commits (2026-12-21) exited 2 after 5,349 s. Only the end of its output was
+kept: `signoff/stage1.toml`, run beside the converter at a lower priority, was OPEN with its settle runs
+starved until they timed out, and the converter's configuration failed. Two faults of that tree would each
+fail it: the planted logic fault's patch no longer applied to the estimator, and the pending list still held
+the engine's rows, which then passed, as not built. Both are repaired, and the drawn stage 1 now runs at the
+same priority as the converter.
 
 ## Running it
 
@@ -215,35 +278,47 @@ coefficients, error and power:
 
     make ramp
 
-Everything that CI runs (unit tests of the measurement code and of the device budget, `signoff run` on
-every configuration, and the pending list):
+The model with the engine at one corner, from block simulations of the stage cells at that corner:
+
+    make model CORNER=ss_hot
+
+Everything that CI runs (unit tests of the measurement code, the engine's arithmetic and the device budget,
+`signoff run` on every configuration, and the pending list):
 
     make test
 
 `make help` lists the other targets. `make sim BENCH=settle CORNER=ss_cold` runs one bench at one corner,
-`make ron` the switches' on-resistance and stress, `make cm` the residue common mode of stages 1 to 4,
-`make crossings` each block's shortest bench at the crossings of the ranges, and `make mismatch` the ramp
-at tt with one fixed mismatch draw (`SEED`, 11 by default), every stage fitted in the converter itself.
-`make sine` runs the whole converter through a -1 dBFS coherent sine at tt (`CORNER` sets another) and
-writes its record to `sine_result.txt` in its run folder.
-`python3 tools/plots.py RUN_FOLDER` redraws the plots from an `adc_ramp` run folder.
+`make engine` the engine's testbench, its reset test and its flow, `make flow` the flow alone into
+`build/flow`, `make ron` the switches' on-resistance and stress, `make cm` the residue common mode of stages
+1 to 4, `make swing` the stage-1 amplifier's linearity at four corners, `make crossings` each block's
+shortest bench at the crossings of the ranges, `make mismatch` the ramp at tt with one fixed mismatch draw
+(`SEED`, 11 by default), `make sine` the whole converter through a -1 dBFS coherent sine, `make power` each
+block's power at tt and `make picture` the drawn stage 1 as a PNG. `python3 tools/plots.py KIND RUN_FOLDER`
+redraws the plots from a run folder (`ramp` and `sine` from `adc_ramp`, `model` from the model bench,
+`engine` from the engine bench).
 
 ## Tools
 
-The project needs ngspice, Python 3 with NumPy and pytest (and matplotlib for the plots), the IHP SG13G2
-kit under `PDK_ROOT`, its standard cells, and `signoff`, the project's sign-off command (`signoff help`). `signoff run` judges
-every row of `signoff/crest_pipe.limits.toml` at the corners it names. Its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
-`signoff/pending`, which CI prints.
+The project needs ngspice, Python 3 with NumPy and pytest (and matplotlib for the plots), Icarus Verilog
+(the engine's testbenches and the model), Verilator (lint), Yosys with its slang front end, OpenROAD and
+OpenROAD-flow-scripts under `FLOW_HOME` (the engine's flow), KLayout (the drawn stage 1 and the engine's DRC),
+Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT` with its standard cells, and `signoff`, the project's
+sign-off command (`signoff help`). `signoff run` judges every row of `signoff/crest_pipe.limits.toml` at the
+corners it names. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on `signoff/pending`, which CI prints.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `spice/` | one block a file: `stage1`, `stage2`, `stage3`, `flash2`, `ladder`, `bias`, `clkgen` (the leaf cells), their parts `ota`, `mdac`, `bootsw`, `cmp`, `decode`, the top `crest_adc`, and `stage1_drawn`, the netlist that the drawn stage 1 is compared with |
-| `layout/` | `stage1.py`, the klayout.db script that draws stage 1 (`make layout` writes `build/stage1.gds`) |
-| `benches/` | ngspice decks, one per bench of the configuration (`adc_ramp` fills `adc_fit.sp` and `adc_ramp.sp`), and the recorded runs `switch_ron.sp` and `residue_cm.sp` |
-| `tools/` | the self-measurement fit, the correction, the output word, the stage consistency figure, the spectrum, the device counter, the ramp bench and its sine, and the plots |
-| `tests/` | tests of `tools/` and the device budget (`tests/faults/` planted bugs) |
+| `rtl/` | the engine: `crest_cal` (top, decision capture and alignment), `crest_sequencer`, `crest_estimator`, `crest_correct`, `crest_lines` |
+| `model/` | the real-number model: `crest_stage`, `crest_flash`, `crest_ladder`, the top `crest_adc_model`, and `crest_params` (parameters and seeded draws) |
+| `tb/` | the engine's testbench around the model, its reset test and the correction testbench |
+| `flow/` | the engine's OpenROAD flow: `run.sh`, its configuration, constraint and timing script |
+| `layout/` | `stage1.py`, the klayout.db script that draws stage 1 (`make layout` writes `build/stage1.gds`), and `picture.py` |
+| `benches/` | ngspice decks, one per bench of the configuration (`adc_ramp` fills `adc_fit.sp` and `adc_ramp.sp`, the model bench the `model_*.sp` templates), and the recorded runs `switch_ron.sp`, `residue_cm.sp` and `power_blocks.sp` |
+| `tools/` | the self-measurement fit, the correction and its fixed-point twin of the engine, the output word, the spectrum, the device counter, the ramp bench and its sine, the model bench and its block simulations, the engine benches, the flow's figures and the plots |
+| `tests/` | tests of `tools/`, the engine's words and the device budget (`tests/cases/` own inputs, `tests/faults/` planted bugs) |
 | `signoff/` | `crest_pipe.toml` (the rows, on `blocks.toml`, the leaf cells and their benches), `stage1.toml` (the drawn stage 1), `crossings.toml` (corners of `make crossings`, no rows), the copy of the locked limits, the pending list |
-| `doc/` | design review, design notes |
+| `doc/` | datasheet, design review, design notes, plots |
