@@ -26,12 +26,10 @@ phase timing, which the engine's testbenches drive.
 
 ## Results
 
-The transistor rows' figures are from the clean-clone CI run on commit a3d3d0b (2026-12-21), whose circuit
-is the present one; the model's, the engine's and the flow's are from local runs of 2026-12-22 on commit
-dadbd4e (`signoff sim signoff/crest_pipe.toml model --corner C` at each corner, `engine`, `engine_reset`, and
-`make flow`). Every transistor figure is from schematics with estimated wire loads, except the own rows of
-the drawn stage 1. The verdict of `signoff run` is SIGNOFF OPEN: every row that fails is on
-`signoff/pending`, with its figure and reason.
+Figures are from the clean-clone run of `.ci/run` on commit a5ef2cd (2026-12-22) unless a run is named.
+Every transistor figure is from schematics with estimated wire loads, except the own rows of the drawn stage 1,
+which are from its extracted netlist. The verdict of `signoff run` is SIGNOFF OPEN for both configurations:
+every row that fails is on `signoff/pending`, with its figure and reason.
 
 | row | limit | figure | corners | source | state |
 |---|---|---|---|---|---|
@@ -138,8 +136,8 @@ ramp through the RTL once more and prints the words that differ (none).
 
 `flow/run.sh` takes the engine through the kit's stock OpenROAD flow on sg13g2_stdcell at 40 MHz and times
 the routed block at the slow and fast corners with a 5% derate: 20,740 cells, setup slack 0.929 ns (slow)
-and 2.091 ns (fast), hold slack 0.222 and 0.098 ns, no router, DRC or antenna violation (`make flow`,
-2026-12-22, 3,162 s of wall time and 5,715 CPU-s on two threads, against the ledger's 900 CPU-s; listed as
+and 2.091 ns (fast), hold slack 0.222 and 0.098 ns, no router, DRC or antenna violation (CI on commit
+a5ef2cd, 3,648 s of wall time and 5,603 CPU-s on two threads, against the ledger's 900 CPU-s; listed as
 `engine_flow_time`). The flow's `make lvs` does not work as installed and is not used.
 
 
@@ -148,7 +146,7 @@ and 2.091 ns (fast), hold slack 0.222 and 0.098 ns, no router, DRC or antenna vi
 `layout/stage1.py` draws the stage-1 slice from the kit's PCells and standard cells (`doc/notes/stage1-layout.md`):
 each side's Cs halves, Cz and Cf as 16 units in a point-symmetric block of one array with a ring of dummies,
 the OTA input pair in ABBA order, the two halves mirrored, every port labelled on Metal3 in the top cell.
-`signoff run signoff/stage1.toml` (run by CI after `make layout`) gives, in the CI run on commit a3d3d0b (2026-12-21):
+`signoff run signoff/stage1.toml` (run by CI after `make layout`) gives, in the CI run on commit a5ef2cd (2026-12-22):
 
 | item | result |
 |---|---|
@@ -221,8 +219,9 @@ SNDR and SFDR on the model with 4096 points. At tt on 2026-12-21, on the circuit
 | CPU | 5,963 s (515 s fit, 5,448 s chunks) | |
 
 The flash's outer comparators never trip, because their input common mode lies too far below the reference
-taps, and stage 7 trips at about twice its design threshold; the model, with the thresholds searched where
-the converter's comparators sit, loses the same bins. `doc/plots/transistor_sine_spectrum.png` is its
+taps, and stage 7 trips at about twice its design threshold. The model's flash thresholds, searched where
+the converter's comparators sit, lie beyond 1.0 Vref at tt as well, so its outer flash comparators never trip
+either. `doc/plots/transistor_sine_spectrum.png` is its
 spectrum.
 
 ## Crossings of the ranges
@@ -248,28 +247,38 @@ offset. The whole converter was not run at these crossings.
 
 ## CPU time
 
-| bench | CPU | simulated | source |
-|---|---|---|---|
-| adc_ramp | 5,212, 5,024, 5,496 and 5,453 s at tt, ss_hot, ss_cold and ff_cold (at tt 532 s for the fit and 4,680 s for the two chunks) | 0.57 us of three stage cells and 3.56 us of the converter a corner | CI run on commit a3d3d0b |
-| model | 884 to 937 s of block simulations a corner, and about 20 s for the engine and the model in Icarus | 2.26 us of decks a corner | local runs of 2026-12-22 |
-| engine | 279 s (twenty seeds and seven more cases, two at a time) | | local run of 2026-12-22 |
-| engine_reset | a few seconds | | local run of 2026-12-22 |
-| engine_flow | 5,715 s on two threads, 3,162 s of wall time | | `make flow`, 2026-12-22 |
-| the logic fault (the engine bench on a patched copy) | about 280 s | | |
-| the circuit fault on `settle`, four corners | about 1,200 s | | architecture's ledger |
-| clock_gap | about 2 minutes (the whole converter for three periods) | | |
-| settle, settle_50 | about 3 minutes each a corner | | |
-| cmp_offset | about 40 s a sample, 30 samples at tt | | |
-| ladder_check, cmfb_start, ota_loop, boot_start | a minute or less each a corner | | |
-| settle on the extracted stage 1 (`signoff/stage1.toml`) | about 100 s a corner, with DRC 19 s, LVS 5 s and extraction 5 s | | CI run on commit a3d3d0b |
+| bench | CPU | simulated |
+|---|---|---|
+| adc_ramp | 4,143, 3,999, 4,382 and 4,272 s at tt, ss_hot, ss_cold and ff_cold (at tt 463 s for the fit and 3,680 s for the two chunks) | 0.57 us of three stage cells and 3.56 us of the converter a corner |
+| model | 922, 908, 980 and 954 s of block simulations at tt, ss_hot, ss_cold and ff_cold, and about 15 to 20 s more for the engine and the model in Icarus | 2.26 us of decks a corner |
+| engine | 318 s (twenty seeds and seven more cases, two at a time) | |
+| engine_reset | a few seconds | |
+| engine_flow | 5,603 s on two threads, 3,648 s of wall time | |
+| the two planted faults (`settle` at four corners, the engine bench) | 196 s of wall time for both | |
+| clock_gap | about 2 minutes (the whole converter for three periods) | |
+| settle, settle_50 | about 3 minutes each a corner | |
+| cmp_offset | about 40 s a sample, 30 samples at tt | |
+| ladder_check, cmfb_start, ota_loop, boot_start | a minute or less each a corner | |
+| `signoff/stage1.toml`: settle on the extracted stage 1 at four corners, DRC, LVS, extraction | 673 s of wall time for its rows, DRC 38 s, LVS 10 s, extraction 9 s | |
 
-`.ci/run` on a clean clone of commit a3d3d0b (2026-12-21, before the model, the engine and its flow) passed
-in 4,028 s (67.1 minutes). CI on the first engine commits (2026-12-21) exited 2 after 5,349 s. Only the end of its output was
-kept: `signoff/stage1.toml`, run beside the converter at a lower priority, was OPEN with its settle runs
-starved until they timed out, and the converter's configuration failed. Two faults of that tree would each
-fail it: the planted logic fault's patch no longer applied to the estimator, and the pending list still held
-the engine's rows, which then passed, as not built. Both are repaired, and the drawn stage 1 now runs at the
-same priority as the converter.
+The CPU figures are those that the benches print in the CI run on commit a5ef2cd (2026-12-22); the short
+benches' are from their earlier runs, since signoff prints no CPU time of its own.
+
+`.ci/run` on a clean clone of commit a5ef2cd (2026-12-22, empty HOME, a copy of `shared` beside it, nothing
+else running) passed in 5,008 s (83.5 minutes): 216 unit tests passed, the lock passed,
+`signoff/crest_pipe.toml` was SIGNOFF OPEN with 16 of 24 items passed in 4,803 s and both planted faults caught
+(196 s), and `signoff/stage1.toml` SIGNOFF OPEN, with every failure on `signoff/pending`. In that run the
+benches started in the order of the specification's rows, whatever their order in `signoff/blocks.toml`: the
+model bench first, `adc_ramp` 19 minutes in and the engine's flow a few seconds after it. The ramp's chunks
+ended about 69 minutes in, and the flow, slowed by the chunks beside it, ended last, about 80 minutes in.
+
+The run on commit a3d3d0b (2026-12-21, before the model, the engine and its flow)
+passed in 4,028 s (67.1 minutes). CI on the first engine commits (2026-12-21) exited 2 after 5,349 s. Only
+the end of its output was kept: `signoff/stage1.toml`, run beside the converter at a lower priority, was OPEN
+with its settle runs starved until they timed out, and the converter's configuration failed. Two faults of
+that tree would each fail it: the planted logic fault's patch no longer applied to the estimator, and the
+pending list still held the engine's rows, which then passed, as not built. Both are repaired, and the drawn
+stage 1 now runs at the same priority as the converter.
 
 ## Running it
 

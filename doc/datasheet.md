@@ -93,8 +93,9 @@ For each stage k from 7 down to 1, with stages k+1 to 7 already corrected:
 | 3 | stage k's input and sub-DAC both take the level, in blocks of one settling conversion and seven readings | g and offset c2 by LMS | 1,024 (stages 1 to 4), 256 (5 to 7) |
 
 The levels are 1, 4, 8, 12 and 15 Vref/16 for stages 1 to 4, 1 to 12 for stages 5 and 6 and 1 to 8 for stage 7,
-whose readings must stay inside the shifted flash's range. Each level is followed by a conversion that is not
-read, so that what the ladder still holds of one level does not enter the next. Throughout, the flash
+whose readings must stay inside the shifted flash's range. In steps 1 and 3 the first conversion of each level
+is not read, so that what the ladder still holds of the level before does not enter the readings; in step 2
+the level and its sign are drawn pseudo-randomly each conversion, so what is held does not correlate with the level. Throughout, the flash
 thresholds step through eight positions Vref/16 apart and the engine adds each shift back. The LMS loops run
 a coarse gear for the first quarter of each step and a fine gear after it. One calibration takes 14,854
 conversions (371 us at 40 MS/s).
@@ -110,9 +111,8 @@ same arithmetic bit for bit, and `tests/test_engine_words.py` holds the RTL to i
 
 The source says what each figure comes from: the real-number model with parameters from block simulations
 at the same corner, the transistor-level schematic with estimated wire loads, the extracted layout, or the
-engine's logic. The transistor rows' figures are from the clean-clone CI run on commit a3d3d0b
-(2026-12-21), whose circuit is the present one, and the model's, the engine's and the flow's from local runs
-of 2026-12-22 on commit dadbd4e; the README's results table is the same.
+engine's logic. Figures are from the clean-clone run of `.ci/run` on commit a5ef2cd (2026-12-22)
+unless a run is named; the README's results table is the same.
 
 | row | limit | figure | corners | source | state |
 |---|---|---|---|---|---|
@@ -155,7 +155,7 @@ stage-1 amplifier's noise from `.noise` plus kT/C (an estimate, since ngspice ha
 and measures stage 1's g by a full-speed self-measurement transient. It then runs the engine against the
 model from ideal start values and converts a 4096-point coherent sine at bin 1949 (19.03 MHz) at -1 dBFS.
 
-Model bench at each corner (`signoff sim signoff/crest_pipe.toml model --corner C`, local runs of 2026-12-22 on the code of commit dadbd4e):
+Model bench at each corner, in the CI run on commit a5ef2cd (2026-12-22; `make model CORNER=C` runs one):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -216,7 +216,7 @@ comparator offset (6.44 mV sigma) and capacitor spread among stages 3 to 7, and 
 of residue offset, 3 mV at the inputs of stages 1 and 2). Each case calibrates and then converts a 4096-point
 sine; a case fails if the calibrated SNDR falls more than 0.5 dB below the SNDR with the true coefficients, if
 a coefficient of stages 1 to 4 is more than 2% off (10% for stages 5 to 7), if any output is unknown, or if a
-word differs from `tools/pipeline.py`. Worst over the judged cases (local run of 2026-12-22):
+word differs from `tools/pipeline.py`. Worst over the judged cases (CI run on commit a5ef2cd):
 
 | stage | alpha1 error | g error | alpha3 error |
 |---|---|---|---|
@@ -236,7 +236,7 @@ word differs from `tools/pipeline.py`. Worst over the judged cases (local run of
 | without the shift dither, without the fine gear, without noise (seed 1) | 52.16, 52.51, 53.41 dB calibrated |
 | stage-1 thresholds moved 80 mV either way, ramp with the true coefficients | 0.02 LSB more error than the nominal case early, none late (0.25 LSB allowed); residues within 0.92 Vref |
 | unknown outputs after reset and after a reset in mid-calibration (Icarus) | 0 of 7,492 checks |
-| CPU | 279 s |
+| CPU | 318 s |
 
 The coefficients of the later stages land far from their block values because each stage reads its levels
 through the shifted 2-bit flash and the stages after it (`doc/notes/engine-accuracy.md`); the converter's
@@ -244,7 +244,7 @@ SNDR barely sees it, because an error in stage k counts 2^(k-1) times less.
 
 The engine goes through the kit's stock OpenROAD flow on sg13g2_stdcell by `flow/run.sh` (`make flow`),
 with Booth multipliers and plain carry-lookahead adders, timed after routing at the slow (1.08 V, 125 C) and
-fast (1.32 V, -40 C) corners with a 5% derate (local run of 2026-12-22 on commit dadbd4e):
+fast (1.32 V, -40 C) corners with a 5% derate (CI run on commit a5ef2cd):
 
 | figure | value |
 |---|---|
@@ -253,7 +253,7 @@ fast (1.32 V, -40 C) corners with a 5% derate (local run of 2026-12-22 on commit
 | setup slack at 40 MHz, slow and fast | 0.929 ns, 2.091 ns |
 | hold slack, slow and fast | 0.222 ns, 0.098 ns |
 | router violations, KLayout DRC errors (density rules off), antenna violations | 0, 0, 0 |
-| run time | 3,162 s of wall time, 5,715 CPU-s on two threads |
+| run time | 3,648 s of wall time, 5,603 CPU-s on two threads (3,162 s and 5,715 CPU-s alone on the machine, `make flow`) |
 
 The calibration lines are timed to settle 3 ns after the edge that launches them, and the decisions are
 taken with 2 ns of input delay after the edge that latches them. Most of the cell area is in the multipliers of
@@ -291,7 +291,7 @@ The engine's power is not simulated.
 The stage-1 slice as drawn by `layout/stage1.py` (`make picture`), 208.7 by 172.6 um.
 
 `signoff run signoff/stage1.toml` checks the drawn slice against `spice/stage1_drawn.spice` and simulates
-its extracted netlist in the settle bench, with the schematics of its neighbours (CI run on commit a3d3d0b, 2026-12-21):
+its extracted netlist in the settle bench, with the schematics of its neighbours (CI run on commit a5ef2cd, 2026-12-22):
 
 | item | result |
 |---|---|
