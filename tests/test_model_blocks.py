@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -181,21 +180,3 @@ def test_transfer_inputs_give_each_stage_every_decision():
         decisions = (values > 0.25).astype(int) - (values < -0.25).astype(int)
         assert all(np.sum(decisions == d) >= 2 for d in (-1, 0, 1))
         values = 1.94 * values - 0.97 * decisions
-
-
-# FIGURES
-
-def test_every_figure_is_a_named_number():
-    fit = {"g": 1.95, "alpha1": 0.976, "alpha3": 0.0055, "c": -1e-5}
-    result = {"corner": "tt", "vref_v": 0.3904, "stages": {"stage1": fit, "stage2": fit, "stage3": fit},
-              "g_selfmeasured": 1.955, "level_hold": 5e-4, "level_gain": 0.971, "level_offset_vref": 0.007,
-              "cm_mv": MODES, "thresholds": {**{f"stage{k}": [-0.25, 0.25] for k in range(1, 8)},
-                                             "flash": [-1.0, -0.007, 1.0]},
-              "noise_amp_uv": 135.0, "noise_ktc_uv": 89.5, "noise_in_uv": 162.0,
-              "simulated_ns": {"converter": 253.0}, "cpu_s": {"converter": 330.0, "total": 330.0}}
-    lines = model_blocks.figure_lines(result)
-    names = [line.split(" = ")[0] for line in lines]
-    assert all(re.fullmatch(r"[a-z0-9_]+ = -?[0-9.]+(e-?[0-9]+)?", line) for line in lines)
-    assert len(names) == len(set(names))
-    assert "cm_r7_mv" in names and "threshold_flash_t2_vref" in names and "stage3_alpha3" in names
-    assert lines[names.index("threshold_stage4_low_vref")].endswith("-0.25000")

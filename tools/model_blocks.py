@@ -1,9 +1,6 @@
-#!/usr/bin/env python3
-import json
 import os
 import re
 import shutil
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -566,36 +563,3 @@ def measure(env, folder):
             "noise_amp_uv": amplifier, "noise_ktc_uv": sampling, "noise_in_uv": total,
             "simulated_ns": simulated, "cpu_s": cpu,
             "transfer_rms_vref": {name: fit["rms_error"] for name, fit in fits.items()}}
-
-
-def figure_lines(result):
-    lines = [f"vref_v = {result['vref_v']:.6f}"]
-    for cell, fit in result["stages"].items():
-        lines += [f"{cell}_{key} = {value:.6g}" for key, value in fit.items()]
-    lines += [f"{key} = {result[key]:.6g}" for key in ("g_selfmeasured", "level_hold", "level_gain",
-                                                         "level_offset_vref")]
-    lines += [f"cm_r{k}_mv = {mode:.2f}" for k, mode in enumerate(result["cm_mv"], start=1)]
-    for cell, values in result["thresholds"].items():
-        names = ("low", "high") if cell.startswith("stage") else ("t0", "t1", "t2")
-        lines += [f"threshold_{cell}_{name}_vref = {value:.5f}" for name, value in zip(names, values)]
-    lines += [f"{cell}_fit_rms_vref = {value:.2e}" for cell, value in result.get("transfer_rms_vref", {}).items()]
-    lines += [f"{key} = {result[key]:.2f}" for key in ("noise_amp_uv", "noise_ktc_uv", "noise_in_uv")]
-    lines += [f"simulated_ns_{deck} = {value:.1f}" for deck, value in result["simulated_ns"].items()]
-    lines += [f"cpu_s_{deck} = {value:.1f}" for deck, value in result["cpu_s"].items()]
-    return lines
-
-
-def main():
-    env = adc_ramp.environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    result = measure(env, folder)
-    (folder / "model_blocks.json").write_text(json.dumps(result, indent=2) + "\n")
-    print("\n".join(figure_lines(result)))
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, pipeline.InputError) as error:
-        print(f"model_blocks: {error}", file=sys.stderr)
-        sys.exit(1)
