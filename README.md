@@ -82,6 +82,7 @@ Other figures of the transistor runs (tt unless named):
 | largest residue of the fit | 0.891 Vref | `adc_ramp` |
 | each stage against its own coefficients, referred to the input | 0.21 LSB (stage 1) to 0.02 LSB (stage 7); 0.38 LSB at ss_hot | `adc_ramp` |
 | residue common mode, stages 1 to 7 | 596, 592, 587, 579, 569, 558, 532 mV | `adc_ramp` |
+| flash's outer comparators along the ramp (F0 set, F2 set, of 128 conversions) | 128 and 0 at tt, ss_hot and ff_cold; 126 and 2 at ss_cold (CI on commit a5ef2cd) | `adc_ramp` |
 | VREFP - VREFN, ramp against fits | 0.08 mV | `adc_ramp` |
 | threshold taps at the decisions after calibration ends | 0.14 mV (read among the warm-up's start-up transients) | `adc_ramp` |
 | power at ss_hot, ss_cold, ff_cold | 2.55, 2.55, 3.42 mW | `adc_ramp` |
@@ -270,7 +271,7 @@ else running) passed in 5,008 s (83.5 minutes): 216 unit tests passed, the lock 
 (196 s), and `signoff/stage1.toml` SIGNOFF OPEN, with every failure on `signoff/pending`. In that run the
 benches started in the order of the specification's rows, whatever their order in `signoff/blocks.toml`: the
 model bench first, `adc_ramp` 19 minutes in and the engine's flow a few seconds after it. The ramp's chunks
-ended about 69 minutes in, and the flow, slowed by the chunks beside it, ended last, about 80 minutes in.
+ended about 69 minutes in, and the flow, slowed by the chunks beside it, ended last, about 80 minutes in (`doc/notes/ci-bench-order.md`, `doc/notes/engine-flow.md`).
 
 The run on commit a3d3d0b (2026-12-21, before the model, the engine and its flow)
 passed in 4,028 s (67.1 minutes). CI on the first engine commits (2026-12-21) exited 2 after 5,349 s. Only
