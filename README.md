@@ -273,6 +273,13 @@ benches started in the order of the specification's rows, whatever their order i
 model bench first, `adc_ramp` 19 minutes in and the engine's flow a few seconds after it. The ramp's chunks
 ended about 69 minutes in, and the flow, slowed by the chunks beside it, ended last, about 80 minutes in (`doc/notes/ci-bench-order.md`, `doc/notes/engine-flow.md`).
 
+`.ci/run` on a clean clone of commit 5977f33 (2026-12-22, the same benches and figures, with only a dead
+entry point of `tools/model_blocks.py` and documents changed since a5ef2cd) passed too, but in 6,083 s
+(101.4 minutes), over the 90-minute aim: every bench used 12 to 24% more CPU than in the run before
+(`adc_ramp` 4,706 against 4,143 CPU-s at tt, the model bench 1,017 against 922 s of block simulations at tt,
+the engine's flow 6,949 against 5,603 CPU-s and 4,469 s of wall time), and the flow ended last. It is listed
+as `ci_time`.
+
 The run on commit a3d3d0b (2026-12-21, before the model, the engine and its flow)
 passed in 4,028 s (67.1 minutes). CI on the first engine commits (2026-12-21) exited 2 after 5,349 s. Only
 the end of its output was kept: `signoff/stage1.toml`, run beside the converter at a lower priority, was OPEN

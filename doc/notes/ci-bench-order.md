@@ -12,3 +12,7 @@ The drawn stage 1 was judged at nice 10 beside the converter. With the model ben
 ## Order of the benches
 
 In the CI run on commit a5ef2cd the benches started in the order of the specification's rows, not in their order in `signoff/blocks.toml`. The model bench started first. The short benches and `cmp_offset`'s thirty samples followed, then `adc_ramp` 19 minutes in and the engine's flow a few seconds after it. The ramp's chunks ended about 69 minutes in. The flow, sharing the cores with them, ended last at about 80 minutes, and the faults brought CI to 83.5 minutes. Moving a bench in `signoff/blocks.toml` does not move it in this order, so the flow's run time (`engine_flow.md`) is what sets CI's end.
+
+## A slower second run
+
+CI on commit 5977f33, with the same benches, took 6,083 s (101.4 minutes). Every bench's own CPU figure was 12 to 24% higher than in the run on a5ef2cd (`adc_ramp` 4,706 against 4,143 CPU-s at tt, the engine's flow 6,949 against 5,603), so the machine itself ran slower. The flow started at the same point, 19 minutes in, ran 4,469 s, and again ended last. Within the 90-minute aim there is no room for such a spread; the flow's run time is the part to cut (`engine_flow.md`). Listed as `ci_time`.
