@@ -15,4 +15,4 @@ In the CI run on commit a5ef2cd the benches started in the order of the specific
 
 ## A slower second run
 
-CI on commit 5977f33, with the same benches, took 6,083 s (101.4 minutes). Every bench's own CPU figure was 12 to 24% higher than in the run on a5ef2cd (`adc_ramp` 4,706 against 4,143 CPU-s at tt, the engine's flow 6,949 against 5,603), so the machine itself ran slower. The flow started at the same point, 19 minutes in, ran 4,469 s, and again ended last. Within the 90-minute aim there is no room for such a spread; the flow's run time is the part to cut (`engine_flow.md`). Listed as `ci_time`.
+CI on commit 5977f33, with the same benches, took 6,083 s (101.4 minutes). Every bench's own CPU figure was 12 to 24% higher than in the run on a5ef2cd (`adc_ramp` 4,706 against 4,143 CPU-s at tt, the engine's flow 6,949 against 5,603), which points to the machine, since no bench changed between the two commits. The flow started at the same point, 19 minutes in, ran 4,469 s, and again ended last. Within the 90-minute aim there is no room for such a spread; the flow's run time is the part to cut (`engine_flow.md`). Listed as `ci_time`.
