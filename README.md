@@ -37,7 +37,7 @@ every row that fails is on `signoff/pending`, with its figure and reason.
 | sfdr | 62 dB | 62.93 (tt), 52.90 (ss_hot), 57.59 (ss_cold), 62.87 (ff_cold) dB | every corner | model | pending: missed at ss_hot and ss_cold |
 | sfdr_stretch | 70 dB | as sfdr | every corner | model | stretch, missed |
 | g_agree | 0.3 % | 0.110 (tt), 0.303 (ss_hot), 0.154 (ss_cold), 0.085 (ff_cold) % | every corner | model against the stage-1 schematic | pending: missed at ss_hot |
-| settle | 10 ns | 8.15 ns (ss_hot) | every corner | schematic | met |
+| settle | 10 ns | 8.15 ns (ss_hot) as the settle bench reads it, see below | every corner | schematic | missed at ss_cold (full-scale input) |
 | settle_50 (stretch) | 0.1 % | 0.067 % (ss_hot) | every corner | schematic | met |
 | phase_margin | 60 deg | 100.5 deg (ff_cold) | every OTA at every corner | schematic | met |
 | cmfb_startup | 1000 ns | 412 ns (ss_hot) | every OTA from each rail, every corner | schematic | met |
@@ -62,6 +62,12 @@ every row that fails is on `signoff/pending`, with its figure and reason.
 | stage1_settle (own, `signoff/stage1.toml`) | 10 ns | 5.35 and 7.63 ns (tt), 13.48 and 7.98 (ss_hot), 12.70 and 6.73 (ss_cold), 3.18 and 6.85 (ff_cold), conversions 6 and 8 | every corner | extracted stage 1 | pending: missed at ss_hot and ss_cold |
 | stage1_area (own, `signoff/stage1.toml`) | 30,000 um2 | 36,030 um2 | | layout | pending |
 
+The schematic misses the settle limit at ss_cold for a full-scale input, because the residue approaches its
+final value with a slow tail. The settle bench's 8.15 ns is read against the residue at the end of an amplify
+phase stretched by one period, about one and a half periods after amplification starts, before that tail has
+settled, and its input is 0.975 Vref, not the full scale. The bench passes in `signoff run`, so the row has no
+line of its own on `signoff/pending`; the settling requirement, which the specification sets on the extracted
+transistors, stands there as `stage1_settle`, missed.
 
 The ramp at the slow corners was 7.66 LSB (ss_hot) and 4.65 LSB (ss_cold) in the CI run on commit 131917e.
 Two bench effects made most of it: the first chunk started at the negative end of the ramp, where what the
@@ -158,7 +164,8 @@ the OTA input pair in ABBA order, the two halves mirrored, every port labelled o
 | planted fault: VREFP and VREFN labels swapped | caught by LVS |
 
 The extracted stage 1 meets the settle limit at tt and ff_cold and misses it at the slow corners in
-conversion 6, where the residue creeps in with a slow tail that the wiring of the sub-DAC side doubles. The
+conversion 6, where the residue creeps in with a slow tail. The schematic already has that tail, and the
+wiring makes it larger, most of all the wiring of the sub-DAC side (`doc/notes/stage1-layout.md`). The
 top plates now carry about 30 fF of wiring besides their plate edge (77 fF before), and the differential part
 of the input switch's coupling onto the Cf bottom plate is taken back in the trunks. The converter's benches
 in `signoff/crest_pipe.toml` therefore still simulate the stage-1 schematic with its estimated wire loads, and

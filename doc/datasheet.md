@@ -32,7 +32,8 @@ stage 1 below).
 | VDDD | supply | equal to VDD | clock generator and decode |
 | VSS | ground | 0 V | one substrate ground |
 | VINP, VINN | input | VCM plus or minus 0.2 V | differential input, 0.8 Vpp full scale |
-| VREFP, VREFN, VCM | input | 0.8, 0.4, 0.6 V | references, each decoupled on chip by 20 pF |
+| VREFP, VREFN | input | 0.8, 0.4 V | references, each decoupled on chip by 20 pF; the driver of VREFP sources, and that of VREFN sinks, a DC current of 0.43 to 0.54 mA (0.48 mA at tt) through the threshold string, the two level DACs and the flash reference ring, besides the sub-DACs' switching charge; the full scale follows VREFP - VREFN at the pins, so each ohm in series with each pin takes 0.86 to 1.07 mV off it |
+| VCM | input | 0.6 V | common-mode reference, decoupled on chip by 20 pF |
 | IBIAS | input | 20 uA into the pin | bias current |
 | CLK | input | 40 MHz, 50% duty | conversion clock |
 | CAL_IN1 to CAL_IN7 | input | VDDD logic | stage k samples VCALP/VCALN instead of its input (the idle code gives zero input) |
@@ -42,6 +43,11 @@ stage 1 below).
 | CAL_SHIFT[2:0] | input | VDDD logic | flash threshold shift j from -4 to 3, two's complement, in steps of Vref/16; 0 when idle |
 | D1H, D1L to D7H, D7L | output | VDDD logic | each stage's decisions, thermometer: D = DH + DL - 1 |
 | F2, F1, F0 | output | VDDD logic | flash decisions at +Vref/2, 0 and -Vref/2 |
+
+The reference current is the idle `ladder_ua` of `ladder_check`: 481, 431, 432 and 535 uA at tt, ss_hot,
+ss_cold and ff_cold (`signoff sim` at each corner on commit 8e6d059, 2026-12-22). While that bench applies the
+levels +15 and -1 with shifts 3 and -4 it is 8 to 15 uA higher. With each reference from 10 ohm, as in that
+bench, VREFP - VREFN at the pins was 0.3894 to 0.3915 V over the four corners instead of 0.4 V.
 
 Vref is 0.4 V differential, so an LSB of the 9-bit word is 1.5625 mV. The CAL_* lines come from the engine
 and are not registered in the macro. The engine changes each line at the clock edge that starts the sampling
@@ -120,7 +126,7 @@ unless a run is named; the README's results table is the same.
 | sfdr | 62 dB | 62.93 (tt), 52.90 (ss_hot), 57.59 (ss_cold), 62.87 (ff_cold) dB | every corner | model | pending: missed at ss_hot and ss_cold |
 | sfdr_stretch | 70 dB | as sfdr | every corner | model | stretch, missed |
 | g_agree | 0.3 % | 0.110 (tt), 0.303 (ss_hot), 0.154 (ss_cold), 0.085 (ff_cold) % | every corner | model against the stage-1 schematic | pending: missed at ss_hot |
-| settle | 10 ns | 8.15 ns (ss_hot) | every corner | schematic | met |
+| settle | 10 ns | 8.15 ns (ss_hot) as the settle bench reads it, see below | every corner | schematic | missed at ss_cold (full-scale input) |
 | settle_50 (stretch) | 0.1 % | 0.067 % (ss_hot) | every corner | schematic | met |
 | phase_margin | 60 deg | 100.5 deg (ff_cold) | every OTA at every corner | schematic | met |
 | cmfb_startup | 1000 ns | 412 ns (ss_hot) | every OTA from each rail, every corner | schematic | met |
@@ -146,6 +152,13 @@ unless a run is named; the README's results table is the same.
 | stage1_area (own, `signoff/stage1.toml`) | 30,000 um2 | 36,030 um2 | | layout | pending |
 
 Stretch rows gate nothing. A row marked pending stands on `signoff/pending` with its figure and reason.
+
+The schematic misses the settle limit at ss_cold for a full-scale input, because the residue approaches its
+final value with a slow tail. The settle bench's 8.15 ns is read against the residue at the end of an amplify
+phase stretched by one period, about one and a half periods after amplification starts, before that tail has
+settled, and its input is 0.975 Vref, not the full scale. The bench passes in `signoff run`, so the row has no
+line of its own on `signoff/pending`; the settling requirement, which the specification sets on the extracted
+transistors, stands there as `stage1_settle`, missed.
 
 ## Model figures
 
@@ -300,8 +313,11 @@ its extracted netlist in the settle bench, with the schematics of its neighbours
 | area (own row `stage1_area`, 30,000 um2) | 36,030 um2, pending |
 | settle on the extracted stage 1 (own row `stage1_settle`, 10 ns), conversions 6 and 8 | 5.35 and 7.63 ns (tt), 13.48 and 7.98 (ss_hot), 12.70 and 6.73 (ss_cold), 3.18 and 6.85 (ff_cold), pending |
 
-The converter's benches still simulate the stage-1 schematic with estimated wire loads, because the
-extracted stage 1 misses settling at the slow corners (`signoff/pending`, `stage1_extracted`).
+In conversion 6 at the slow corners the extracted residue creeps in with a slow tail. The schematic already
+has that tail, and the wiring of the drawn slice makes it larger, most of all that of the Cs bottom plates and
+the references (`doc/notes/stage1-layout.md`). The converter's benches still simulate the stage-1 schematic
+with estimated wire loads, because the extracted stage 1 misses settling at the slow corners
+(`signoff/pending`, `stage1_extracted`).
 
 ## Blocks
 
