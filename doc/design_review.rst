@@ -87,7 +87,9 @@ First review
      - medium
      - The real stage-1 load at ss is about 1.0 pF at beta 0.42, leaving no settling margin at 1.7 mS.
      - Stage-1 gm of 2.0 mS or more at ss_hot; settle timed from the P2 edge.
-     - ``settle`` at every corner, stage 1 loaded by stage 2, measured from the P2 edge.
+     - ``settle`` at every corner, stage 1 loaded by stage 2, measured from the P2 edge. It takes 0.975 Vref
+       and reads its final value about 1.5 periods into a stretched amplify phase, so it misses the slow
+       tail that fails the schematic at ss_cold for a full-scale input (``stage1_settle``, pending).
    * - R8
      - medium
      - The whole-converter run also had to start up and fit, which doubles its CPU time.

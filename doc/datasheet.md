@@ -32,7 +32,7 @@ stage 1 below).
 | VDDD | supply | equal to VDD | clock generator and decode |
 | VSS | ground | 0 V | one substrate ground |
 | VINP, VINN | input | VCM plus or minus 0.2 V | differential input, 0.8 Vpp full scale |
-| VREFP, VREFN | input | 0.8, 0.4 V | references, each decoupled on chip by 20 pF; the driver of VREFP sources, and that of VREFN sinks, a DC current of 0.43 to 0.54 mA (0.48 mA at tt) through the threshold string, the two level DACs and the flash reference ring, besides the sub-DACs' switching charge; the full scale follows VREFP - VREFN at the pins, so each ohm in series with each pin takes 0.86 to 1.07 mV off it |
+| VREFP, VREFN | input | 0.8, 0.4 V | references, each decoupled on chip by 20 pF; the driver of VREFP sources, and that of VREFN sinks, a DC current of 0.43 to 0.53 mA (0.48 mA at tt) through the threshold string, the two level DACs and the flash reference ring, besides the sub-DACs' switching charge; the full scale follows VREFP - VREFN at the pins, so each ohm in series with each pin takes 0.86 to 1.07 mV off it |
 | VCM | input | 0.6 V | common-mode reference, decoupled on chip by 20 pF |
 | IBIAS | input | 20 uA into the pin | bias current |
 | CLK | input | 40 MHz, 50% duty | conversion clock |
